@@ -2,7 +2,6 @@
 
 PYTHON ?= python3
 
-include mk/logic.mk
 BUILD := build
 RTL := rtl/sar_ctrl.sv
 COSIM := $(BUILD)/rtl/sar_ctrl_cosim.so
@@ -11,6 +10,8 @@ NGSPICE_SRC := $(dir $(shell command -v ngspice))../share/ngspice/scripts/src
 .PHONY: all cosim deps test signoff clean
 
 all: cosim
+
+include mk/logic.mk
 
 # The installed vlnggen shim tests output bits with an int mask (1 << i), which
 # garbles bits 32 and up of the wrapper's 40-bit vector. A run-time copy in
