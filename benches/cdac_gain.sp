@@ -1,84 +1,126 @@
-cdac_gain: top-plate gain and group weights of one DAC side
+cdac_gain: top-plate gain, group weights and input gain of one DAC side
 
-* Bottom plates from 50 ohm sources with 1 ns edges
-* Every plate steps VCM to VREF at 10 ns and back at 60 ns, then each group alone
-vbot8 src_bot8 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 110n {vcm} 111n {vref} 130n {vref} 131n {vcm})
+* Supplies and references
+* VDDA ramps from zero so that no operating point is needed, since one through the
+* floating top plates fails at slow_hot and fast_hot.
+vsupply supply_src 0 pwl(0 0 50n {vdd})
+rsupply supply_src VDDA 1
+csupply VDDA 0 1n
+vcm_src cm_src 0 {vcm}
+rcm cm_src VCM 10
+ccm VCM 0 1n
+
+* Inputs from 100 ohm: two DC levels sampled on P for the input gain, then VCM
+vinp_src inp_src 0 pwl(0 {vcm-0.25} 200n {vcm-0.25} 201n {vcm+0.25} 400n {vcm+0.25} 401n {vcm})
+rinp inp_src INP 100
+vinn_src inn_src 0 {vcm}
+rinn inn_src INN 100
+
+* Sample clock from 50 ohm with 200 ps edges: tracking in cycles 1 and 2, 4 and 5, 7 and 8
+vsample sample_src 0 pwl(0 0 62.5n 0 62.7n {vdd} 187.5n {vdd} 187.7n 0 250n 0 250.2n {vdd} 375n {vdd} 375.2n 0 437.5n 0 437.7n {vdd} 562.5n {vdd} 562.7n 0)
+rsample sample_src SAMPLE 50
+vsample_b sample_b_src 0 pwl(0 0 50n {vdd} 62.5n {vdd} 62.7n 0 187.5n 0 187.7n {vdd} 250n {vdd} 250.2n 0 375n 0 375.2n {vdd} 437.5n {vdd} 437.7n 0 562.5n 0 562.7n {vdd})
+rsample_b sample_b_src SAMPLE_B 50
+xwire_sample SAMPLE 0 cparasitic c=12f
+xwire_sample_b SAMPLE_B 0 cparasitic c=12f
+
+* Comparator clock from 50 ohm, as in a conversion: low while tracking, high in the second
+* half of each cycle in hold
+vlatch latch_src 0 pwl(0 0 218.75n 0 218.95n {vdd} 250n {vdd} 250.2n 0 406.25n 0 406.45n {vdd} 437.5n {vdd} 437.7n 0 593.75n 0 593.95n {vdd} 625n {vdd} 625.2n 0 656.25n 0 656.45n {vdd} 687.5n {vdd} 687.7n 0 718.75n 0 718.95n {vdd} 750n {vdd} 750.2n 0 781.25n 0 781.45n {vdd} 812.5n {vdd} 812.7n 0 843.75n 0 843.95n {vdd} 875n {vdd} 875.2n 0 906.25n 0 906.45n {vdd} 937.5n {vdd} 937.7n 0 968.75n 0 968.95n {vdd} 1000n {vdd} 1000.2n 0 1031.25n 0 1031.45n {vdd} 1062.5n {vdd} 1062.7n 0 1093.75n 0 1093.95n {vdd} 1125n {vdd} 1125.2n 0 1156.25n 0 1156.45n {vdd} 1187.5n {vdd} 1187.7n 0 1218.75n 0 1218.95n {vdd} 1250n {vdd} 1250.2n 0)
+rlatch latch_src LATCH 50
+xwire_latch LATCH 0 cparasitic c=10f
+
+* Trim at code 16
+vtrim4 TRIM4 0 pwl(0 0 50n {vdd})
+vtrim3 TRIM3 0 0
+vtrim2 TRIM2 0 0
+vtrim1 TRIM1 0 0
+vtrim0 TRIM0 0 0
+
+* Bottom plates of P from 50 ohm sources with 1 ns edges
+* Every plate steps VCM to VREF while tracking at 470 ns for the array charge, and in hold
+* at 625 ns and back at 687.5 ns for alpha. Then the groups go up one a cycle from 750 ns.
+vbot8 src_bot8 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 750n {vcm} 751n {vref})
 rbot8 src_bot8 BOT8 50
-vbot7 src_bot7 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 150n {vcm} 151n {vref} 170n {vref} 171n {vcm})
+vbot7 src_bot7 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 812.5n {vcm} 813.5n {vref})
 rbot7 src_bot7 BOT7 50
-vbot6 src_bot6 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 190n {vcm} 191n {vref} 210n {vref} 211n {vcm})
+vbot6 src_bot6 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 875n {vcm} 876n {vref})
 rbot6 src_bot6 BOT6 50
-vbot5 src_bot5 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 230n {vcm} 231n {vref} 250n {vref} 251n {vcm})
+vbot5 src_bot5 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 937.5n {vcm} 938.5n {vref})
 rbot5 src_bot5 BOT5 50
-vbot4 src_bot4 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 270n {vcm} 271n {vref} 290n {vref} 291n {vcm})
+vbot4 src_bot4 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 1000n {vcm} 1001n {vref})
 rbot4 src_bot4 BOT4 50
-vbot3 src_bot3 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 310n {vcm} 311n {vref} 330n {vref} 331n {vcm})
+vbot3 src_bot3 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 1062.5n {vcm} 1063.5n {vref})
 rbot3 src_bot3 BOT3 50
-vbot2 src_bot2 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 350n {vcm} 351n {vref} 370n {vref} 371n {vcm})
+vbot2 src_bot2 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 1125n {vcm} 1126n {vref})
 rbot2 src_bot2 BOT2 50
-vbot1 src_bot1 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 390n {vcm} 391n {vref} 410n {vref} 411n {vcm})
+vbot1 src_bot1 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 1187.5n {vcm} 1188.5n {vref})
 rbot1 src_bot1 BOT1 50
-vbot0 src_bot0 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm} 430n {vcm} 431n {vref} 450n {vref} 451n {vcm})
+vbot0 src_bot0 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm} 1250n {vcm} 1251n {vref})
 rbot0 src_bot0 BOT0 50
-vbotd src_botd 0 pwl(0 {vcm} 10n {vcm} 11n {vref} 60n {vref} 61n {vcm})
+vbotd src_botd 0 pwl(0 {vcm} 470n {vcm} 471n {vref} 500n {vref} 501n {vcm} 625n {vcm} 626n {vref} 687.5n {vref} 688.5n {vcm})
 rbotd src_botd BOTD 50
-
 xdac TOP BOT8 BOT7 BOT6 BOT5 BOT4 BOT3 BOT2 BOT1 BOT0 BOTD 0 sar_cdac
 
-* Comparator input and sampler junction stand-ins
-xload_cmp TOP 0 cparasitic c=20f
-xload_smp TOP 0 cparasitic c=10f
+* Side N rests with its bottom plates at VCM
+xdac_n TOPN VCM VCM VCM VCM VCM VCM VCM VCM VCM VCM 0 sar_cdac
 
-* Top-plate hold
-* The first run floats the top plate. The 1 Tohm resistor leaks nanovolts in a run, and
-* .ic sets its start because an operating point through it is only good to abstol times
-* 1 Tohm. The second run sets 100 ohm, so the top plate is held and the charge it takes
-* gives the array capacitance.
-vhold hold 0 {vcm}
-rhold hold TOP 1e12
-.ic v(TOP)={vcm}
+* Top-plate loads: the samplers and the comparator
+xsample_p INP TOP SAMPLE SAMPLE_B VCM VDDA 0 sar_sampler
+xsample_n INN TOPN SAMPLE SAMPLE_B VCM VDDA 0 sar_sampler
+xcompare TOP TOPN LATCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP CMP_B VDDA 0 sar_comparator
+xwire_cmp CMP 0 cparasitic c=5f
+xwire_cmp_b CMP_B 0 cparasitic c=5f
 
-.save v(TOP) v(BOT8) i(vhold)
+.save v(TOP) v(BOT8) i(vinp_src)
 
 .control
 set num_threads=1
+tran 0.2n 1285n uic
 
-* Floating top plate
-tran 0.2n 470n
-meas tran top_rest find v(TOP) at=9n
-meas tran top_high find v(TOP) at=59n
-meas tran bot_rest find v(BOT8) at=9n
-meas tran bot_high find v(BOT8) at=59n
-meas tran before8 find v(TOP) at=109n
-meas tran after8 find v(TOP) at=129n
-meas tran before7 find v(TOP) at=149n
-meas tran after7 find v(TOP) at=169n
-meas tran before6 find v(TOP) at=189n
-meas tran after6 find v(TOP) at=209n
-meas tran before5 find v(TOP) at=229n
-meas tran after5 find v(TOP) at=249n
-meas tran before4 find v(TOP) at=269n
-meas tran after4 find v(TOP) at=289n
-meas tran before3 find v(TOP) at=309n
-meas tran after3 find v(TOP) at=329n
-meas tran before2 find v(TOP) at=349n
-meas tran after2 find v(TOP) at=369n
-meas tran before1 find v(TOP) at=389n
-meas tran after1 find v(TOP) at=409n
-meas tran before0 find v(TOP) at=429n
-meas tran after0 find v(TOP) at=449n
+* Every top-plate reading is taken 0.25 ns before LATCH rises, the state in which the
+* comparator starts each decision.
+
+* Input gain: the two held levels, bottom plates at VCM
+meas tran held_low find v(TOP) at=218.5n
+meas tran held_high find v(TOP) at=406n
+let g_in = (held_high - held_low)/0.5
+echo "g_in = $&g_in"
+
+* Array capacitance from the charge the input delivers while the plates step in tracking
+meas tran array_charge integ i(vinp_src) from=465n to=495n
+meas tran charge_bot_rest find v(BOT8) at=465n
+meas tran charge_bot_high find v(BOT8) at=495n
+let c_array_ff = abs(array_charge)/(charge_bot_high - charge_bot_rest)*1e15
+
+* Top-plate gain and group weights on the held top plate
+meas tran top_rest find v(TOP) at=593.5n
+meas tran top_high find v(TOP) at=656n
+meas tran bot_rest find v(BOT8) at=593.5n
+meas tran bot_high find v(BOT8) at=656n
+meas tran before find v(TOP) at=718.5n
+meas tran after8 find v(TOP) at=781n
+meas tran after7 find v(TOP) at=843.5n
+meas tran after6 find v(TOP) at=906n
+meas tran after5 find v(TOP) at=968.5n
+meas tran after4 find v(TOP) at=1031n
+meas tran after3 find v(TOP) at=1093.5n
+meas tran after2 find v(TOP) at=1156n
+meas tran after1 find v(TOP) at=1218.5n
+meas tran after0 find v(TOP) at=1281n
 let top_step = top_high - top_rest
 let bot_step = bot_high - bot_rest
 let alpha = top_step/bot_step
-let w8 = (after8 - before8)/top_step
-let w7 = (after7 - before7)/top_step
-let w6 = (after6 - before6)/top_step
-let w5 = (after5 - before5)/top_step
-let w4 = (after4 - before4)/top_step
-let w3 = (after3 - before3)/top_step
-let w2 = (after2 - before2)/top_step
-let w1 = (after1 - before1)/top_step
-let w0 = (after0 - before0)/top_step
+let w8 = (after8 - before)/top_step
+let w7 = (after7 - after8)/top_step
+let w6 = (after6 - after7)/top_step
+let w5 = (after5 - after6)/top_step
+let w4 = (after4 - after5)/top_step
+let w3 = (after3 - after4)/top_step
+let w2 = (after2 - after3)/top_step
+let w1 = (after1 - after2)/top_step
+let w0 = (after0 - after1)/top_step
+let cp_ff = c_array_ff*(1/alpha - 1)
 
 echo "alpha = $&alpha"
 echo "w8 = $&w8"
@@ -90,17 +132,6 @@ echo "w3 = $&w3"
 echo "w2 = $&w2"
 echo "w1 = $&w1"
 echo "w0 = $&w0"
-
-* Held top plate
-* Vectors of the first run are gone once the second one starts, so alpha is kept as a variable.
-set alpha_kept = "$&alpha"
-alter rhold = 100
-tran 0.2n 70n
-meas tran held_charge integ i(vhold) from=9n to=59n
-meas tran held_bot_rest find v(BOT8) at=9n
-meas tran held_bot_high find v(BOT8) at=59n
-let c_array_ff = abs(held_charge)/(held_bot_high - held_bot_rest)*1e15
-let cp_ff = c_array_ff*(1/$alpha_kept - 1)
 echo "c_array_ff = $&c_array_ff"
 echo "cp_ff = $&cp_ff"
 .endc

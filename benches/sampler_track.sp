@@ -1,11 +1,12 @@
-sampler_track: top-plate settling and distortion of the sampler pair
-* Settling from a full-scale step, then a coherent sine sampled at 1 MS/s
+sampler_track: top-plate settling, hold droop and distortion of the sampler pair
+* A conversion towards 0 and one towards 1023 with their droop, then a coherent sine sampled at 1 MS/s
 
-* supplies
-vsupply vdda 0 {vdd}
-vclock_supply vdd_clock 0 {vdd}
+* supply
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdda 1
+csupply vdda 0 1n
 
-* inputs from 100 ohm: full-scale step in hold, then a sine at -0.5 dBFS
+* inputs from 100 ohm: 0 V on P, full-scale step in hold, then a sine at -0.5 dBFS
 vinp_step vinp_step 0 pwl(0 0 1031.25n 0 1032.25n {vref} 1750n {vref} 1800n {vcm})
 vinp_sine vinp_src vinp_step sin(0 {0.472*vref} 437500 2000n)
 rinp vinp_src vin_p 100
@@ -13,37 +14,31 @@ vinn_step vinn_step 0 pwl(0 {vref} 1031.25n {vref} 1032.25n 0 1750n 0 1800n {vcm
 vinn_sine vinn_src vinn_step sin(0 {-0.472*vref} 437500 2000n)
 rinn vinn_src vin_n 100
 
-* sample clock through 50 ohm and two inverters on their own supply
-vclock clock_src 0 pwl(0 {vdd} 343.75n {vdd} 343.95n 0 687.5n 0 687.7n {vdd} 1343.75n {vdd} 1343.95n 0 1687.5n 0 1687.7n {vdd} 2343.75n {vdd} 2343.95n 0 2687.5n 0 2687.7n {vdd} 3343.75n {vdd} 3343.95n 0 3687.5n 0 3687.7n {vdd} 4343.75n {vdd} 4343.95n 0 4687.5n 0 4687.7n {vdd} 5343.75n {vdd} 5343.95n 0 5687.5n 0 5687.7n {vdd} 6343.75n {vdd} 6343.95n 0 6687.5n 0 6687.7n {vdd} 7343.75n {vdd} 7343.95n 0 7687.5n 0 7687.7n {vdd} 8343.75n {vdd} 8343.95n 0 8687.5n 0 8687.7n {vdd} 9343.75n {vdd} 9343.95n 0 9687.5n 0 9687.7n {vdd} 10343.8n {vdd} 10344n 0 10687.5n 0 10687.7n {vdd} 11343.8n {vdd} 11344n 0 11687.5n 0 11687.7n {vdd} 12343.8n {vdd} 12344n 0 12687.5n 0 12687.7n {vdd} 13343.8n {vdd} 13344n 0 13687.5n 0 13687.7n {vdd} 14343.8n {vdd} 14344n 0 14687.5n 0 14687.7n {vdd} 15343.8n {vdd} 15344n 0 15687.5n 0 15687.7n {vdd} 16343.8n {vdd} 16344n 0 16687.5n 0 16687.7n {vdd} 17343.8n {vdd} 17344n 0 17687.5n 0 17687.7n {vdd} 18343.8n {vdd} 18344n 0 18687.5n 0 18687.7n {vdd})
-rclock clock_src clock_in 50
-xbuffer1 clock_in sample vdd_clock 0 bench_inverter
-xbuffer2 sample sample_b vdd_clock 0 bench_inverter
-xroute_sample sample 0 cparasitic c=100f
-xroute_sample_b sample_b 0 cparasitic c=100f
+* tracking from the falling edge of cycle 13 to the rising edge of cycle 3, one frame a microsecond
+vrequest request_src 0 pwl(0 0 343.75n 0 343.95n {vdd} 687.5n {vdd} 687.7n 0 1343.75n 0 1343.95n {vdd} 1687.5n {vdd} 1687.7n 0 2343.75n 0 2343.95n {vdd} 2687.5n {vdd} 2687.7n 0 3343.75n 0 3343.95n {vdd} 3687.5n {vdd} 3687.7n 0 4343.75n 0 4343.95n {vdd} 4687.5n {vdd} 4687.7n 0 5343.75n 0 5343.95n {vdd} 5687.5n {vdd} 5687.7n 0 6343.75n 0 6343.95n {vdd} 6687.5n {vdd} 6687.7n 0 7343.75n 0 7343.95n {vdd} 7687.5n {vdd} 7687.7n 0 8343.75n 0 8343.95n {vdd} 8687.5n {vdd} 8687.7n 0 9343.75n 0 9343.95n {vdd} 9687.5n {vdd} 9687.7n 0 10343.8n 0 10344n {vdd} 10687.5n {vdd} 10687.7n 0 11343.8n 0 11344n {vdd} 11687.5n {vdd} 11687.7n 0 12343.8n 0 12344n {vdd} 12687.5n {vdd} 12687.7n 0 13343.8n 0 13344n {vdd} 13687.5n {vdd} 13687.7n 0 14343.8n 0 14344n {vdd} 14687.5n {vdd} 14687.7n 0 15343.8n 0 15344n {vdd} 15687.5n {vdd} 15687.7n 0 16343.8n 0 16344n {vdd} 16687.5n {vdd} 16687.7n 0 17343.8n 0 17344n {vdd} 17687.5n {vdd} 17687.7n 0)
+.include sampler_clocks.inc
 
-* samplers
-xsp vin_p top_p sample sample_b vdda 0 sar_sampler
-xsn vin_n top_n sample sample_b vdda 0 sar_sampler
+* samplers, with their own supply ammeter
+vamp_sampler vdda vdda_sampler 0
+xsp vin_p top_p sample sample_b vcm_node vdda_sampler 0 sar_sampler
+xsn vin_n top_n sample sample_b vcm_node vdda_sampler 0 sar_sampler
 
-* CDAC stand-in, bottom plates resting at VCM
-xarray_p top_p bottom cap_cmim w=37.4u l=37.4u
-xarray_n top_n bottom cap_cmim w=37.4u l=37.4u
-vbottom bottom_src 0 {vcm}
-rbottom bottom_src bottom 10
+* arrays as one kit capacitor a side, bottom plates stepped as merged capacitor switching
+* in the first two frames (all zeros, then all ones), and at VCM for the sine
+xarray_p top_p bottom_p cap_cmim w=37.4u l=37.4u
+xarray_n top_n bottom_n cap_cmim w=37.4u l=37.4u
+vbottom_p bottom_p_src 0 pwl(0 {vcm} 750n {vcm} 750.2n {vcm+0.5*(vref-vcm)} 812.5n {vcm+0.5*(vref-vcm)} 812.7n {vcm+0.75*(vref-vcm)} 875n {vcm+0.75*(vref-vcm)} 875.2n {vcm+0.875*(vref-vcm)} 937.5n {vcm+0.875*(vref-vcm)} 937.7n {vcm+0.9375*(vref-vcm)} 1000n {vcm+0.9375*(vref-vcm)} 1000.2n {vcm+0.96875*(vref-vcm)} 1062.5n {vcm+0.96875*(vref-vcm)} 1062.7n {vcm+0.984375*(vref-vcm)} 1125n {vcm+0.984375*(vref-vcm)} 1125.2n {vcm+0.992188*(vref-vcm)} 1187.5n {vcm+0.992188*(vref-vcm)} 1187.7n {vcm+0.996094*(vref-vcm)} 1250n {vcm+0.996094*(vref-vcm)} 1250.2n {vcm+0.998047*(vref-vcm)} 1312.5n {vcm+0.998047*(vref-vcm)} 1312.7n {vcm} 1750n {vcm} 1750.2n {vcm-0.5*vcm} 1812.5n {vcm-0.5*vcm} 1812.7n {vcm-0.75*vcm} 1875n {vcm-0.75*vcm} 1875.2n {vcm-0.875*vcm} 1937.5n {vcm-0.875*vcm} 1937.7n {vcm-0.9375*vcm} 2000n {vcm-0.9375*vcm} 2000.2n {vcm-0.96875*vcm} 2062.5n {vcm-0.96875*vcm} 2062.7n {vcm-0.984375*vcm} 2125n {vcm-0.984375*vcm} 2125.2n {vcm-0.992188*vcm} 2187.5n {vcm-0.992188*vcm} 2187.7n {vcm-0.996094*vcm} 2250n {vcm-0.996094*vcm} 2250.2n {vcm-0.998047*vcm} 2312.5n {vcm-0.998047*vcm} 2312.7n {vcm})
+rbottom_p bottom_p_src bottom_p 100
+vbottom_n bottom_n_src 0 pwl(0 {vcm} 750n {vcm} 750.2n {vcm-0.5*vcm} 812.5n {vcm-0.5*vcm} 812.7n {vcm-0.75*vcm} 875n {vcm-0.75*vcm} 875.2n {vcm-0.875*vcm} 937.5n {vcm-0.875*vcm} 937.7n {vcm-0.9375*vcm} 1000n {vcm-0.9375*vcm} 1000.2n {vcm-0.96875*vcm} 1062.5n {vcm-0.96875*vcm} 1062.7n {vcm-0.984375*vcm} 1125n {vcm-0.984375*vcm} 1125.2n {vcm-0.992188*vcm} 1187.5n {vcm-0.992188*vcm} 1187.7n {vcm-0.996094*vcm} 1250n {vcm-0.996094*vcm} 1250.2n {vcm-0.998047*vcm} 1312.5n {vcm-0.998047*vcm} 1312.7n {vcm} 1750n {vcm} 1750.2n {vcm+0.5*(vref-vcm)} 1812.5n {vcm+0.5*(vref-vcm)} 1812.7n {vcm+0.75*(vref-vcm)} 1875n {vcm+0.75*(vref-vcm)} 1875.2n {vcm+0.875*(vref-vcm)} 1937.5n {vcm+0.875*(vref-vcm)} 1937.7n {vcm+0.9375*(vref-vcm)} 2000n {vcm+0.9375*(vref-vcm)} 2000.2n {vcm+0.96875*(vref-vcm)} 2062.5n {vcm+0.96875*(vref-vcm)} 2062.7n {vcm+0.984375*(vref-vcm)} 2125n {vcm+0.984375*(vref-vcm)} 2125.2n {vcm+0.992188*(vref-vcm)} 2187.5n {vcm+0.992188*(vref-vcm)} 2187.7n {vcm+0.996094*(vref-vcm)} 2250n {vcm+0.996094*(vref-vcm)} 2250.2n {vcm+0.998047*(vref-vcm)} 2312.5n {vcm+0.998047*(vref-vcm)} 2312.7n {vcm})
+rbottom_n bottom_n_src bottom_n 100
 
-* comparator input and top-plate wiring
+* top-plate wiring and comparator input
 xload_p top_p 0 cparasitic c=30f
 xload_n top_n 0 cparasitic c=30f
 
-.subckt bench_inverter a y vdd vss
-xn y a vss vss sg13_lv_nmos w=4u l=0.13u ng=4
-xp y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-.ends
+.save v(top_p) v(top_n) v(vinp_src) v(vinn_src) v(vdda) i(vamp_sampler)
 
-.save v(top_p) v(top_n) v(vin_p) v(vin_n) v(vinp_src) v(vinn_src) v(vdda) i(vsupply)
-
-
-.tran 1n 18697.5n uic
+.tran 0.5n 18697.5n uic
 
 .control
 set num_threads=1
@@ -57,10 +52,76 @@ meas tran plate_n find v(top_n) at=1687.2n > /dev/null
 let settle_p = source_p - plate_p
 let settle_n = source_n - plate_n
 
-* one side LSB is 0.977 mV, so a side error in these units equals the differential error in 1.95 mV LSB
+* One side LSB is 0.977 mV. The step moves the sides in opposite directions, so a side
+* error in these units equals the differential error in 1.95 mV LSB.
 let side_lsb = 1.0/1024
 let track_error_lsb = max(abs(settle_p), abs(settle_n)) / side_lsb
 echo "track_error_lsb = $&track_error_lsb"
+
+* hold droop up to the b0 decision, 3 ns after the falling clock edge of cycle 12
+* The drift between bottom-plate steps is read 3 ns after one step and 0.5 ns before the
+* next, and scaled to the whole interval, so the charge shared at each step (with the
+* junctions' own nonlinearity) does not count. The first interval runs from the sampling
+* edge and is read from 15 ns on, once the p-well and the midpoint have settled in hold,
+* since their coupling is part of the held sample and not a loss. A reading that fails
+* leaves its default in place, and then no droop figure is printed.
+let lsb = 2.0/1024
+let droop = vector(4)
+let failed = 0
+let conversion = 0
+while conversion < 2
+  let start = 687.5e-9 + conversion*1e-6
+  let decision = start + 9*62.5e-9 + 31.25e-9 + 3e-9
+  let side = 0
+  while side < 2
+    let total = 0
+    let interval = 0
+    while interval < 10
+      let begin = start + 62.5e-9*interval
+      let finish = begin + 62.5e-9
+      if interval eq 9
+        let finish = decision
+      end
+      let first = begin + 3e-9
+      if interval eq 0
+        let first = begin + 15e-9
+      end
+      let last = finish - 0.5e-9
+      let early = 1e3
+      let late = -1e3
+      if side eq 0
+        meas tran early find v(top_p) at=$&first > /dev/null
+        meas tran late find v(top_p) at=$&last > /dev/null
+      else
+        meas tran early find v(top_n) at=$&first > /dev/null
+        meas tran late find v(top_n) at=$&last > /dev/null
+      end
+      if early eq 1e3
+        let failed = failed + 1
+      end
+      if late eq -1e3
+        let failed = failed + 1
+      end
+      let total = total + (late - early)*(finish - begin)/(last - first)
+      let interval = interval + 1
+    end
+    let droop[2*conversion + side] = total
+    let side = side + 1
+  end
+  let conversion = conversion + 1
+end
+let droop_zero_lsb = abs(droop[0] - droop[1])/lsb
+let droop_full_lsb = abs(droop[2] - droop[3])/lsb
+let droop_lsb = max(droop_zero_lsb, droop_full_lsb)
+let droop_side_lsb = vecmax(abs(droop))/lsb
+if failed eq 0
+  echo "droop_lsb = $&droop_lsb"
+  echo "droop_zero_lsb = $&droop_zero_lsb"
+  echo "droop_full_lsb = $&droop_full_lsb"
+  echo "droop_side_lsb = $&droop_side_lsb"
+else
+  echo "droop: $&failed readings failed"
+end
 
 * held samples, 30 ns after each sampling edge
 let held = vector(16)
@@ -139,9 +200,9 @@ let distortion_dbc = 10*log10(rest/fundamental)
 echo "distortion_dbc = $&distortion_dbc"
 
 * supply charge over the 16 sine conversions
-meas tran supply_charge integ i(vsupply) from=2687.5n to=18687.5n > /dev/null
+meas tran supply_charge integ i(vamp_sampler) from=2687.5n to=18687.5n > /dev/null
 meas tran supply_voltage avg v(vdda) from=2687.5n to=18687.5n > /dev/null
-let sampler_power_uw = -supply_charge * supply_voltage / 16e-6 / 2 * 1e6
+let sampler_power_uw = supply_charge * supply_voltage / 16e-6 / 2 * 1e6
 echo "sampler_power_uw = $&sampler_power_uw"
 
 .endc

@@ -8,3 +8,5 @@ In hold, LINK was pulled up by a weak PMOS (0.15/1 um) and held down by xlink_fo
 
 ## Fix
 LINK is pulled up by a 0.5 um PMOS driven by TRACK_LATE (NAND of HOLD_LATE and SAMPLE_B), which wins against xlink_follow in hold. It turns on only after BOOST_LO and GATE have come down, and it turns off as soon as SAMPLE rises. sampler_stress also ramps VDDA from zero, so power-up is simulated at every corner. The first tracking phase after power-up has the same boost as a later one (first_track_boost_v 1.1965 V against 1.1960 V at fast_hot).
+
+In the redesigned sampler LINK is pulled up in hold by xlink_off, gated by SAMPLE, and GATE is held down in hold by the cascoded stack into BOOST_LO, which is grounded by two switches. The power-up ramp in sampler_stress still shows the same boost in the first tracking phase as in a later one (first_track_boost_v 1.2240 V against 1.2229 V at fast_hot, schematic).
