@@ -142,15 +142,4 @@ XTN000 T0_D DI_N T0_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 * always loads, so code 16 balances the two nodes
 XTNX T_LOW DI_N T_LOW VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* wire loads
-XWIP INP VSSA cparasitic c=1f
-XWIN INN VSSA cparasitic c=1f
-XWDP DI_P VSSA cparasitic c=2f
-XWDN DI_N VSSA cparasitic c=2f
-XWOP OUTP VSSA cparasitic c=1f
-XWON OUTN VSSA cparasitic c=1f
-XWL LATCH VSSA cparasitic c=1f
-XWLB LATCH_B VSSA cparasitic c=1f
-XWC CMP VSSA cparasitic c=0.5f
-XWCB CMP_B VSSA cparasitic c=0.5f
 .ends

@@ -1,0 +1,17 @@
+# Comparator layout: trim range too short on the extracted cell
+
+## Seen
+On the extracted sar_comparator, cmp_offset over the 30 fixed-seed samples at typical gives an untrimmed offset sigma of 2.65 mV and a trim range that misses sample 22 by 1.81 mV (offset 7.64 mV, range 1.81 to 13.22 mV). The same sample is left at 1.81 mV after trim, against the 1.0 mV limit. The other 29 samples keep at least 1.12 mV of range margin and are trimmed to 0.161 mV or less. On the schematic the same run gave 2.47 mV sigma and at least 4.34 mV of margin.
+
+Without mismatch (cmp_offset, typical, extracted) every trim step is 0.365 to 0.369 mV, against 0.75 mV on the schematic, so the 31 steps span only 11.4 mV (-6.50 to +4.87 mV). The offset at code 16 is -0.64 mV.
+
+## Cause
+A trim unit moves the trip point by its share of the total capacitance on DI_P or DI_N. The schematic estimated 2 fF of wiring on each node, while the extraction finds about 18 fF (7.3 fF to VSSA, 4.8 fF to the trim control nets, 1.9 fF to the other DI node and 1.9 to 2.3 fF to its own input). With the devices' own 25 fF or so, the node carries about 70 % more capacitance, and the step shrinks in proportion. The gate bars of the two rows of 16 units each side (about 20 um of Metal1 a row), the DI tracks across the input-pair channel (13 um each, because the common-centroid pair puts drains at both ends) and the Metal4 trunks from the trim array to the second stage carry most of it.
+
+## Tried
+1. Pairs of a DI_P unit and a DI_N unit side by side in every row, each gate brought out on Metal2 to DI tracks in the middle of the channel: 62 fF of wiring on each DI node, 18 fF of it between DI_P and DI_N. The step was 0.335 mV and the range -4.08 to +6.32 mV, with 1.28 mV of offset at code 16 (typical, extracted, no mismatch).
+2. Rows of DI_P units and rows of DI_N units in the order P N N P, each row's gates joined by one Metal1 bar: 20.2 fF on DI_P and 19.2 fF on DI_N (extraction only).
+3. As 2, with the DI trunks dropped into a gap in the middle of the rows, a narrower bar, a 1.1 um unit pitch, the clock trunk moved away from the DI trunks and DI_P and DI_N at opposite edges of the first-stage channel: 18.4 fF and 18.0 fF. This is the layout now drawn, with the figures above.
+
+## Open
+Sample 22 needs about 30 % more range on its low side. Wiring alone cannot give that without redrawing the trim array, so the unit capacitance or the unit count must grow. The unit size, the count of each bit and the driver widths are constants at the top of layout/sar_comparator.py. Note that UNIT_PITCH must stay at least the unit's active width plus 0.23 um. The decision time is not at risk (cmp_decide, extracted, 2.653 ns at slow_cold against 4 ns), and the largest step under mismatch is now 0.517 mV (cmp_offset, typical, extracted), inside the 0.85 mV trim_step row.
