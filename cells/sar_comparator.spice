@@ -16,7 +16,7 @@ XMR2 DI_N LATCH VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 * A weak tail and long latch PMOS keep the outputs low until the first stage has gain,
 * so the latch PMOS adds under 1 mV of offset sigma.
 XMT2 TAIL2 LATCH_B VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-* 2.8 um of gate sets DI_P and DI_N so that one trim unit moves the trip point 0.37 mV
+* 2.8 um of gate loads DI_P and DI_N, and with the trim units sets the trim step
 XMI1 OUTP DI_P VSSA VSSA sg13_lv_nmos w=2.8u l=0.5u ng=1
 XMI2 OUTN DI_N VSSA VSSA sg13_lv_nmos w=2.8u l=0.5u ng=1
 XMLP1 OUTP OUTN TAIL2 VDDA sg13_lv_pmos w=2u l=0.5u ng=1
@@ -70,76 +70,78 @@ XMYN T_HIGH VSSA VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMYP T_HIGH VSSA VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * trim array on DI_P
-* Every unit is its own 0.15 um device, as drawn, so that each draws its own mismatch.
+* Every unit is its own device, as drawn, so that each draws its own mismatch. The 0.16 um
+* length sets the step to about 0.62 mV on the extracted cell, whose wiring nearly doubles
+* the load on DI_P and DI_N.
 * A unit loads its node when its source and drain sit at VSSA (channel inverted) and
 * barely when they sit at VDDA, so DI_P takes the complements and DI_N the true bits.
-XTP400 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP401 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP402 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP403 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP404 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP405 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP406 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP407 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP408 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP409 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP410 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP411 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP412 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP413 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP414 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP415 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP300 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP301 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP302 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP303 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP304 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP305 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP306 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP307 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP200 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP201 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP202 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP203 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP100 T1_B DI_P T1_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP101 T1_B DI_P T1_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTP000 T0_B DI_P T0_B VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+XTP400 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP401 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP402 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP403 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP404 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP405 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP406 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP407 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP408 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP409 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP410 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP411 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP412 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP413 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP414 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP415 T4_B DI_P T4_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP300 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP301 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP302 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP303 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP304 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP305 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP306 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP307 T3_B DI_P T3_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP200 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP201 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP202 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP203 T2_B DI_P T2_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP100 T1_B DI_P T1_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP101 T1_B DI_P T1_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTP000 T0_B DI_P T0_B VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
 * never loads, to match the fixed unit of DI_N
-XTPX T_HIGH DI_P T_HIGH VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+XTPX T_HIGH DI_P T_HIGH VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
 
 * trim array on DI_N
-XTN400 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN401 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN402 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN403 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN404 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN405 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN406 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN407 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN408 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN409 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN410 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN411 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN412 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN413 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN414 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN415 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN300 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN301 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN302 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN303 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN304 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN305 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN306 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN307 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN200 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN201 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN202 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN203 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN100 T1_D DI_N T1_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN101 T1_D DI_N T1_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-XTN000 T0_D DI_N T0_D VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+XTN400 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN401 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN402 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN403 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN404 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN405 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN406 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN407 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN408 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN409 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN410 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN411 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN412 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN413 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN414 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN415 T4_D DI_N T4_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN300 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN301 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN302 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN303 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN304 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN305 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN306 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN307 T3_D DI_N T3_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN200 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN201 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN202 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN203 T2_D DI_N T2_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN100 T1_D DI_N T1_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN101 T1_D DI_N T1_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
+XTN000 T0_D DI_N T0_D VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
 * always loads, so code 16 balances the two nodes
-XTNX T_LOW DI_N T_LOW VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+XTNX T_LOW DI_N T_LOW VSSA sg13_lv_nmos w=0.15u l=0.16u ng=1
 
 .ends

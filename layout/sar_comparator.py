@@ -8,7 +8,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # trim array
-UNIT_W, UNIT_L = 0.15, 0.13
+UNIT_W, UNIT_L = 0.15, 0.16
 UNIT_COUNT = {4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
 DRIVER_N = {4: (4.8, 4), 3: (2.4, 2), 2: (1.2, 1), 1: (0.6, 1), 0: (0.3, 1)}
 DRIVER_P = {4: (9.6, 4), 3: (4.8, 2), 2: (2.4, 1), 1: (1.2, 1), 0: (0.6, 1)}

@@ -13,5 +13,7 @@ A trim unit moves the trip point by its share of the total capacitance on DI_P o
 2. Rows of DI_P units and rows of DI_N units in the order P N N P, each row's gates joined by one Metal1 bar: 20.2 fF on DI_P and 19.2 fF on DI_N (extraction only).
 3. As 2, with the DI trunks dropped into a gap in the middle of the rows, a narrower bar, a 1.1 um unit pitch, the clock trunk moved away from the DI trunks and DI_P and DI_N at opposite edges of the first-stage channel: 18.4 fF and 18.0 fF. This is the layout now drawn, with the figures above.
 
-## Open
-Sample 22 needs about 30 % more range on its low side. Wiring alone cannot give that without redrawing the trim array, so the unit capacitance or the unit count must grow. The unit size, the count of each bit and the driver widths are constants at the top of layout/sar_comparator.py. Note that UNIT_PITCH must stay at least the unit's active width plus 0.23 um. The decision time is not at risk (cmp_decide, extracted, 2.653 ns at slow_cold against 4 ns), and the largest step under mismatch is now 0.517 mV (cmp_offset, typical, extracted), inside the 0.85 mV trim_step row.
+## Fix
+The trim units are now 0.16 um long instead of 0.13 um, with the width and the count of each bit unchanged (UNIT_L in layout/sar_comparator.py and the XTP and XTN devices of the schematic). Longer units carry more channel charge, and in this kit they also have a lower threshold, so they stay further into inversion when the second stage decides. On the extracted cell at typical, without mismatch, every step is 0.615 to 0.619 mV and the range runs from -10.50 to +8.65 mV (cmp_offset). Over the 30 samples the worst range margin is 2.16 mV (sample 22), the offset after trim at most 0.369 mV and the largest step 0.829 mV (cmp_offset, typical, extracted). The decision time at slow_hot is at most 2.654 ns (cmp_decide, extracted).
+
+Units of 0.17 um gave a 3.47 mV margin but a largest step of 0.926 mV, and units 0.3 um wide and 0.13 um long gave a 0.52 mV margin and a largest step of 0.958 mV (both over the same 30 samples, typical, extracted).

@@ -4,10 +4,18 @@
 Without mismatch every trim step is 0.75 mV (0.752 to 0.756 mV at typical). Over the 30 seeds of cmp_offset at typical, the largest step searched reaches about 1.03 mV, and 12 of the 30 samples have a step above 0.85 mV. The largest step is nearly always the MSB transition (code 15 to 16). The offset after trim is still at most 0.37 mV, because the kept code never leaves more than half a step.
 
 ## Cause
-At the MSB transition all 31 switched units of each node change state, so the mismatch of the whole array shows in one step. Two effects add up. First, with each bit drawn as one multi-finger device, the model gives the whole bit one length and width draw (2 nm and 4 nm absolute). That alone gave an MSB step sigma of 0.34 mV. Second, a unit's capacitance falls from 0.31 fF to 0.20 fF between 0.6 V and 0.4 V of gate voltage, and the second stage decides while DI_P and DI_N pass through that range. The charge of an inverted unit then depends on its threshold, so every unit's threshold mismatch moves the step.
+At the MSB transition all 31 switched units of each node change state, so the mismatch of the whole array shows in one step. The one-unit step from code 16 to 17 spreads by 0.022 mV (sigma, 30 seeds, typical, schematic), and the MSB step by 0.125 mV, which is the one-unit figure times the square root of 31. The units add their errors independently.
 
-## Fix so far
-Every unit is now its own 0.15 um by 0.13 um device, as it will be drawn, so each draws its own mismatch. With mismatch on the trim array alone, this brought the MSB step sigma from 0.34 mV to 0.14 mV (30 seeds, typical). The limit of 0.85 mV is still missed on 12 of 30 samples.
+Each unit is a 0.15 um by 0.13 um NMOS with its gate on DI_P or DI_N. Two things make its charge uncertain. The kit's mismatch model draws about 4 nm of width and 2 nm of length for every device, which is 2.7 % of the width of a minimum unit. The unit's threshold (0.44 V at typical) also sits where the second stage decides, since DI_P and DI_N are between 0.5 V and 0.3 V when OUTP starts to rise, so a unit is only weakly inverted at that moment and its charge follows its threshold draw.
 
-## Still open
-Two ways remain. A thermometer-coded upper segment would switch one group of units at the MSB transition instead of all of them, at the cost of a static decoder in the cell. Units that stay in strong inversion until the decision would remove the threshold dependence. No locked row bounds the step, and the stretch row for the offset after trim (0.5 mV) is met, so this is recorded and not yet mended.
+## Tried
+The trials below used a copy of cmp_offset's trip search cut down to codes 15, 16 and 17, over the same 30 seeds at typical, on the schematic. None of them is in the cell.
+
+1. Every unit its own instance, as drawn, so that each draws its own mismatch (the first cut had one multi-finger device a bit). With mismatch on the trim array alone, the MSB step sigma fell from 0.34 mV to 0.14 mV. This is in the cell, and 12 of 30 samples still exceed 0.85 mV.
+2. Units 0.2 um long (threshold 0.35 V, since this kit's short devices have the higher threshold). The nominal step grew to 1.42 mV and the MSB step spread to 0.167 mV, 11.8 % of the step against 16.7 % before. No gain, because the width draw is unchanged.
+3. Units 0.3 um long (threshold 0.30 V, so strongly inverted at the decision), a 100 fF cap_cmim on each of DI_P and DI_N to bring the nominal step back to 0.757 mV, and the first-stage tail XMT1 widened from 4 um to 10 um to keep the speed. The MSB step spread fell to 0.079 mV (10.5 % of the step), the largest MSB step was 0.936 mV and 5 of 30 samples still exceeded 0.85 mV. The decision time rose from 1.9 ns to 2.94 ns at slow_hot and 2.77 ns at slow_cold (cmp_decide, schematic), and the untrimmed offset sigma was 2.65 mV.
+
+4. On the drawn cell, the wiring of DI_P and DI_N (about 18 fF each) halved the step to 0.367 mV, and the largest step over the 30 samples fell to 0.517 mV, while the range no longer covered every sample (doc/failures/comparator-layout-trim-range.md). Units 0.17 um long brought the range back (3.47 mV margin) with a largest step of 0.926 mV, and units 0.3 um wide and 0.13 um long gave 0.958 mV (cmp_offset, typical, extracted).
+
+## Fix
+Units 0.16 um long on the drawn cell give a nominal step of 0.62 mV, and over the 30 samples the largest step is 0.829 mV, the worst range margin 2.16 mV and the offset after trim at most 0.369 mV (cmp_offset, typical, extracted). The row is met, though with only 21 uV to spare, because the nominal step sits just where the range still covers the worst sample. The spread of the MSB step (0.091 mV sigma) is the same width draw as before. A thermometer-coded upper segment, so that no code step switches more than seven units a side, remains the way to a wider margin, at the cost of a static decoder of about 70 transistors and a redrawn trim section.
