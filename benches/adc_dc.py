@@ -1,16 +1,11 @@
 #!/usr/bin/env python3
-"""adc_dc: the whole converter on transistors, from reset, at one corner.
-
-Runs in $SIGNOFF_DIR with the models of $SIGNOFF_HEADER and the cells of
-$SIGNOFF_NETLIST. Prints its figures as name = value.
-"""
+"""adc_dc: the whole converter on transistors, from reset, at one corner."""
 
 import os
 import re
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -22,8 +17,10 @@ PERIOD = 62.5e-9
 RESET_CYCLES = 4
 VCM = 0.5
 TRIM_BITS = 5
-TRIP_SPAN = 20e-3
-TRIP_RESOLUTION = 0.02e-3
+TRIM_CODES = 2**TRIM_BITS
+UNTRIMMED = TRIM_CODES // 2
+TRIP_SPAN = 40e-3
+TRIP_READ = 9e-9
 
 # The first rising clock edge is at half a period; RST_N rises half a period
 # after edge RESET_CYCLES, so the synchroniser releases at the second edge
@@ -34,6 +31,9 @@ RELEASED_EDGE = FIRST_EDGE + (RESET_CYCLES + 2) * PERIOD
 FIRST_SAMPLE = RELEASED_EDGE + 6 * PERIOD
 FRAME = 16 * PERIOD
 
+# CPU seconds of ngspice by stage, printed at the end
+cpu = {"block": 0.0, "trip": 0.0, "trim": 0.0, "conversions": 0.0}
+
 
 def environment():
     try:
@@ -42,16 +42,17 @@ def environment():
         raise BadRun(f"{missing} is not set: run this bench through signoff") from None
 
 
-def run_ngspice(name, deck, folder):
+def run_ngspice(name, deck, folder, stage):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu[stage] += seconds
     text = done.stdout + done.stderr
     log.write_text(text)
-    trouble = re.search(r"(?mi)^.*(error|timestep too small|aborted|cannot|could not).*$", text)
+    trouble = re.findall(r"(?mi)^.*(?:error|timestep too small|aborted|cannot|could not).*$", text)
     if done.returncode != 0 or trouble:
         raise BadRun(f"ngspice {name} failed: {trouble[0].strip() if trouble else done.returncode}; see {log}")
     return text, seconds
@@ -77,11 +78,12 @@ def preamble(title, env):
 """
 
 
-def cdac_alpha(env, folder):
-    """Top-plate gain from the array's own block bench at this corner."""
+def array_gains(env, folder):
+    """Top-plate gain alpha and input gain g_in from the array's own block bench."""
     deck = (ROOT / "benches/cdac_gain.sp").read_text().split("\n", 1)[1]
-    text, _ = run_ngspice("alpha", preamble("adc_dc alpha", env) + deck, folder)
-    return values(text, ["alpha"])["alpha"]
+    text, _ = run_ngspice("gain", preamble("adc_dc array gains", env) + deck, folder, "block")
+    found = values(text, ["alpha", "g_in"])
+    return found["alpha"], found["g_in"]
 
 
 def trim_sources(code, vdd):
@@ -89,48 +91,74 @@ def trim_sources(code, vdd):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd * level}" for bit, level in enumerate(bits))
 
 
-def comparator_decision(env, folder, code, difference):
-    """Comparator and clock generator alone: the decision on a held difference."""
+def trip_points(env, folder, name, searches):
+    """Comparator and clock generator alone: trip points by bisection, in one ngspice run.
+
+    Each search is (code, low, high, steps), where low and high are expressions of
+    ngspice's control language and may use the trip point of an earlier search
+    (trip16 for code 16). A search whose window edge never moved had its trip
+    point outside the window, and fails.
+    """
     vdd = float(env["vdd"])
-    deck = preamble("adc_dc trip point", env) + f"""
+    codes = [search[0] for search in searches]
+
+    # Vectors made after the first tran would belong to its plot and vanish at
+    # the next one, so every vector is made first.
+    lines = [f"let {vector} = 0" for vector in ("low", "high", "start_low", "start_high", "level", "value", "bracket", "trial")]
+    lines += [f"let trip{code} = 0" for code in codes]
+    trial = [
+        "  let value = common + level/2",
+        "  alter vinp dc = $&value",
+        "  let value = common - level/2",
+        "  alter vinn dc = $&value",
+        f"  tran 10p {TRIP_READ + 0.5e-9:.4e}",
+        f"  meas tran decision find v(cmp) at={TRIP_READ:.4e}",
+    ]
+    for code, low, high, steps in searches:
+        lines.append(f"* code {code}")
+        for bit in range(TRIM_BITS):
+            lines.append(f"alter vtrim{bit} dc = {vdd * ((code >> bit) & 1)}")
+        lines += [f"let low = {low}", f"let high = {high}", "let start_low = low", "let start_high = high"]
+        lines += ["let trial = 0", f"while trial lt {steps}", "  let level = (low + high)/2", *trial,
+                  "  if decision gt half",
+                  "    let high = level",
+                  "  else",
+                  "    let low = level",
+                  "  end",
+                  "  let trial = trial + 1",
+                  "end",
+                  f"let trip{code} = (low + high)/2",
+                  "let bracket = (low gt start_low) and (high lt start_high)",
+                  f'echo "trip{code} = $&trip{code}"',
+                  f'echo "bracket{code} = $&bracket"']
+
+    # The operating point is the reset phase, with the inputs at their sources'
+    # levels, and the one evaluation runs from 2.2 ns.
+    deck = preamble("adc_dc trip points", env) + f"""
 vdd vdd 0 {vdd}
-vinp inp_s 0 {VCM + difference / 2}
-vinn inn_s 0 {VCM - difference / 2}
+vinp inp_s 0 {VCM}
+vinn inn_s 0 {VCM}
 rinp inp_s inp 1k
 rinn inn_s inn 1k
 cinp inp 0 2p
 cinn inn 0 2p
-{trim_sources(code, vdd)}
-vclk clk_s 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
+{trim_sources(UNTRIMMED, vdd)}
+vclk clk_s 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 rclk clk_s clk_in 50
 xclocks clk_in vdd 0 clk latch sample sample_b vdd 0 sar_clkgen
 xcompare inp inn latch trim4 trim3 trim2 trim1 trim0 cmp cmp_b vdd 0 sar_comparator
-.ic v(inp)={VCM + difference / 2} v(inn)={VCM - difference / 2}
 .save v(cmp)
 .control
 set num_threads=1
-tran 10p 21.5n
-meas tran decision find v(cmp) at=21.5n
-quit
-.endc
-.end
-"""
-    text, _ = run_ngspice("trip", deck, folder)
-    return values(text, ["decision"])["decision"] > vdd / 2
-
-
-def trip_point(env, folder, code):
-    """Input difference at which the comparator's decision changes, by bisection."""
-    low, high = -TRIP_SPAN, TRIP_SPAN
-    if comparator_decision(env, folder, code, low) or not comparator_decision(env, folder, code, high):
-        raise BadRun(f"the trip point at trim code {code} is outside +-{TRIP_SPAN * 1e3:.0f} mV")
-    while high - low > TRIP_RESOLUTION:
-        middle = (low + high) / 2
-        if comparator_decision(env, folder, code, middle):
-            high = middle
-        else:
-            low = middle
-    return (low + high) / 2
+let common = {VCM}
+let half = {vdd / 2}
+""" + "\n".join(lines) + "\nquit\n.endc\n.end\n"
+    text, _ = run_ngspice(name, deck, folder, "trip")
+    found = values(text, [f"trip{code}" for code in codes] + [f"bracket{code}" for code in codes])
+    for code in codes:
+        if found[f"bracket{code}"] != 1:
+            raise BadRun(f"the comparator's decision at trim code {code} does not change inside its search window")
+    return {code: found[f"trip{code}"] for code in codes}
 
 
 def converter_deck(env, title, code, inputs, stop, probes):
@@ -190,13 +218,63 @@ tran 1n {stop:.4e}
 """
 
 
-def msb_decision(env, folder, code):
-    """b9 of the first conversion with the inputs shorted, as the logic holds it."""
+def msb_decision(env, folder, code, difference=0.0):
+    """b9 of the first conversion, as the logic holds it on DN8."""
     read = FIRST_SAMPLE + PERIOD + 3e-9
-    deck = converter_deck(env, "adc_dc trim step", code, [0.0], read + 1e-9, ["xadc.dnp8"])
-    deck += f"meas tran msb find v(xadc.dnp8) at={read:.4e}\nquit\n.endc\n.end\n"
-    text, _ = run_ngspice("trim", deck, folder)
+    deck = converter_deck(env, "adc_dc trim step", code, [difference], read + 1e-9, ["xadc.dn8"])
+    deck += f"meas tran msb find v(xadc.dn8) at={read:.4e}\nquit\n.endc\n.end\n"
+    text, _ = run_ngspice(f"trim_{code}_{difference * 1e6:.0f}uv", deck, folder, "trim")
     return values(text, ["msb"])["msb"] > float(env["vdd"]) / 2
+
+
+def production_trim(env, folder):
+    """Trim code by the production procedure, starting from the comparator's prediction."""
+    # The ends need only the mean step, so their searches are coarse.
+    span = f"{TRIP_SPAN}"
+    trips = trip_points(env, folder, "trip_ends", [
+        (UNTRIMMED, f"-{span}", span, 10),
+        (0, f"trip{UNTRIMMED} - {span}", f"trip{UNTRIMMED}", 7),
+        (TRIM_CODES - 1, f"trip{UNTRIMMED}", f"trip{UNTRIMMED} + {span}", 7),
+    ])
+    start, step = measure.predict_trim(trips, TRIM_CODES)
+    print(f"trip_untrimmed_mv = {trips[UNTRIMMED] * 1e3:.4f}")
+    print(f"trim_step_mean_mv = {step * 1e3:.4f}")
+    print(f"trim_predicted = {start}")
+
+    runs = []
+
+    def decide(code):
+        decision = msb_decision(env, folder, code)
+        runs.append(f"code {code} input 0: msb {int(decision)}")
+        return decision
+
+    lower, upper = measure.step_to_change(decide, start, TRIM_CODES)
+
+    # Of the two codes around the change, keep the one whose whole-converter
+    # trip point is nearer zero. The upper code trips above zero and the lower
+    # one about a step below it, so the upper code is kept when its trip point
+    # is below half a step. The samplers and the array add offset of their own,
+    # so the level offset comes from these runs and not from the comparator's
+    # trip point, which is printed beside it.
+    around = trip_points(env, folder, "trip_kept", [
+        (code, f"{trips[UNTRIMMED] + (code - UNTRIMMED - 4) * step}",
+         f"{trips[UNTRIMMED] + (code - UNTRIMMED + 4) * step}", 9)
+        for code in (lower, upper)
+    ])
+    local_step = around[upper] - around[lower]
+    if local_step <= 0:
+        raise BadRun(f"the trip point falls from code {lower} to {upper}")
+    half = local_step / 2
+    below_half = msb_decision(env, folder, upper, half)
+    runs.append(f"code {upper} input {half * 1e3:.4f} mV: msb {int(below_half)}")
+    kept, offset = measure.kept_code(lower, upper, below_half, local_step)
+    for line in runs:
+        print(f"trim run: {line}")
+    print(f"trim_code = {kept}")
+    print(f"trim_step_local_mv = {local_step * 1e3:.4f}")
+    print(f"trim_converter_runs = {len(runs)}")
+    print(f"vos_comparator_mv = {around[kept] * 1e3:.4f}")
+    return kept, offset
 
 
 def conversions(env, folder, code, inputs):
@@ -215,8 +293,7 @@ def conversions(env, folder, code, inputs):
     window = f"from={FIRST_SAMPLE - 3 * PERIOD:.4e} to={FIRST_SAMPLE - 3 * PERIOD + (count - 1) * FRAME:.4e}"
     lines += [f"meas tran idda avg i(vdda) {window}", f"meas tran iref avg i(vref) {window}", f"meas tran icm avg i(vcm) {window}"]
     deck += "\n".join(lines) + "\nquit\n.endc\n.end\n"
-    started = time.time()
-    text, seconds = run_ngspice("conversions", deck, folder)
+    text, seconds = run_ngspice("conversions", deck, folder, "conversions")
     names = [f"valid{index}" for index in range(count)] + [f"bit{index}_{bit}" for index in range(count) for bit in range(10)]
     found = values(text, names + ["idda", "iref", "icm"])
     codes = []
@@ -226,24 +303,21 @@ def conversions(env, folder, code, inputs):
         codes.append(measure.decode([found[f"bit{index}_{bit}"] for bit in range(9, -1, -1)], vdd))
     power = -(vdd * found["idda"] + 1.0 * found["iref"] + VCM * found["icm"])
     cycles = stop / PERIOD
-    return codes, power, seconds / cycles, time.time() - started
+    return codes, power, seconds / cycles, cycles
 
 
 def main():
     env = environment()
     folder = Path(env["dir"])
-    alpha = cdac_alpha(env, folder)
+    alpha, g_in = array_gains(env, folder)
     print(f"alpha = {alpha:.5f}")
+    print(f"g_in = {g_in:.5f}")
 
-    # production trim: first code at which the MSB decision changes
-    code = measure.first_change(lambda trial: msb_decision(env, folder, trial), 0, 2**TRIM_BITS - 1)
-    print(f"trim_code = {code}")
-
-    offset = trip_point(env, folder, code)
+    code, offset = production_trim(env, folder)
     print(f"vos_mv = {offset * 1e3:.4f}")
 
-    inputs = measure.level_inputs(alpha, offset)
-    codes, power, per_cycle, wall = conversions(env, folder, code, inputs)
+    inputs = measure.level_inputs(alpha, g_in, offset)
+    codes, power, per_cycle, cycles = conversions(env, folder, code, inputs)
     for target, got in zip(measure.LEVEL_CODES, codes):
         print(f"level {target} read {got}")
     errors = measure.endpoint_errors(codes)
@@ -253,7 +327,10 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"analog_power_uw = {power * 1e6:.3f}")
     print(f"cpu_s_per_cycle = {per_cycle:.4f}")
-    print(f"conversion_wall_s = {wall:.1f}")
+    print(f"conversion_cycles = {cycles:.0f}")
+    for stage, seconds in cpu.items():
+        print(f"cpu_{stage}_s = {seconds:.1f}")
+    print(f"cpu_minutes = {sum(cpu.values()) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -16,11 +16,19 @@ class BadRun(Exception):
     """The run gave no valid conversion."""
 
 
-def level_inputs(alpha, offset, codes=LEVEL_CODES, lsb=LSB):
-    """Differential inputs at the centres of the converter's own codes."""
-    if not 0.5 < alpha <= 1.0:
-        raise BadRun(f"top-plate gain {alpha} is not a gain")
-    return [alpha * (code - (2**BITS - 1) / 2) * lsb + offset for code in codes]
+def level_inputs(alpha, g_in, offset, codes=LEVEL_CODES, lsb=LSB):
+    """Differential inputs at the centres of the converter's own codes.
+
+    alpha is the top-plate gain and g_in the input gain of the samplers, so
+    a code centre c sits at (alpha/g_in)(c - 511.5) LSB plus the offset.
+    """
+    for name, gain, low, high in (("top-plate gain", alpha, 0.9, 1.0), ("input gain", g_in, 0.95, 1.02)):
+        if not isinstance(gain, (int, float)) or math.isnan(gain) or not low < gain <= high:
+            raise BadRun(f"{name} {gain!r} is outside {low} to {high}")
+    if not isinstance(offset, (int, float)) or math.isnan(offset) or abs(offset) > 50 * lsb:
+        raise BadRun(f"offset {offset!r} V is not a trimmed offset")
+    scale = alpha / g_in
+    return [scale * (code - (2**BITS - 1) / 2) * lsb + offset for code in codes]
 
 
 def decode(levels, supply):
@@ -65,20 +73,46 @@ def summary(codes, intended=LEVEL_CODES):
     }
 
 
-def first_change(decide, low=0, high=31):
-    """First code at which decide(code) differs from decide(low), by bisection.
+def predict_trim(trips, codes=32):
+    """The comparator's own trim code and mean step, from its trip points at
+    code 0, the middle code and the last code (a dict by code)."""
+    middle = codes // 2
+    step = (trips[codes - 1] - trips[0]) / (codes - 1)
+    if not step > 0:
+        raise BadRun(f"the trip point does not rise with the trim code ({trips[0]:.4e} V at 0, "
+                     f"{trips[codes - 1]:.4e} V at {codes - 1})")
+    return min(codes - 1, max(0, round(middle - trips[middle] / step))), step
 
-    decide must be monotonic in the code. A change that the range does not
-    hold is an error, found without a trial at the far end.
+
+def step_to_change(decide, start, codes=32):
+    """Step the code from start until decide(code) changes; return the two codes around it.
+
+    decide(code) is the MSB decision with the inputs shorted, which is true
+    while the trip point is below zero, so the code steps up from a true
+    decision and down from a false one.
     """
-    start = decide(low)
-    beyond = high + 1
-    while beyond - low > 1:
-        middle = (low + beyond) // 2
-        if decide(middle) == start:
-            low = middle
-        else:
-            beyond = middle
-    if beyond > high:
-        raise BadRun(f"the decision stays {start} over the whole trim range")
-    return beyond
+    code = start
+    decision = decide(code)
+    direction = 1 if decision else -1
+    while True:
+        following = code + direction
+        if not 0 <= following < codes:
+            raise BadRun(f"the decision stays {decision} from code {start} to code {code}")
+        if decide(following) != decision:
+            return tuple(sorted((code, following)))
+        code = following
+
+
+def kept_code(lower, upper, upper_below_half, step):
+    """The production rule's code and the whole converter's trip point there.
+
+    upper_below_half is the MSB decision at the upper code with an input of
+    half a step. The upper code trips between zero and a step, the lower one a
+    step lower, so the kept code's trip point lies in a window of half a step
+    on one side of zero, and its middle is the estimate.
+    """
+    if upper != lower + 1 or not step > 0:
+        raise BadRun(f"codes {lower} and {upper} with a step of {step} V do not bracket a change")
+    if upper_below_half:
+        return upper, step / 4
+    return lower, -step / 4

@@ -6,37 +6,27 @@
 + VDDA VSSA VDDD VSSD
 
 * samplers
-xsample_p VINP TOPP SAMPLE SAMPLE_B VDDA VSSA sar_sampler
-xsample_n VINN TOPN SAMPLE SAMPLE_B VDDA VSSA sar_sampler
+xsample_p VINP TOPP SAMPLE SAMPLE_B VCM VDDA VSSA sar_sampler
+xsample_n VINN TOPN SAMPLE SAMPLE_B VCM VDDA VSSA sar_sampler
 
 * capacitor arrays
 xcdac_p TOPP BP8 BP7 BP6 BP5 BP4 BP3 BP2 BP1 BP0 BPD VSSA sar_cdac
 xcdac_n TOPN BN8 BN7 BN6 BN5 BN4 BN3 BN2 BN1 BN0 BND VSSA sar_cdac
 
-* bottom-plate drivers, side P
-xdrive_p8 BP8 DNP8 CM8 VREF VCM VDDA VSSA sar_driver size=256
-xdrive_p7 BP7 DNP7 CM7 VREF VCM VDDA VSSA sar_driver size=128
-xdrive_p6 BP6 DNP6 CM6 VREF VCM VDDA VSSA sar_driver size=64
-xdrive_p5 BP5 DNP5 CM5 VREF VCM VDDA VSSA sar_driver size=32
-xdrive_p4 BP4 DNP4 CM4 VREF VCM VDDA VSSA sar_driver size=16
-xdrive_p3 BP3 DNP3 CM3 VREF VCM VDDA VSSA sar_driver size=8
-xdrive_p2 BP2 DNP2 CM2 VREF VCM VDDA VSSA sar_driver size=4
-xdrive_p1 BP1 DNP1 CM1 VREF VCM VDDA VSSA sar_driver size=2
-xdrive_p0 BP0 DNP0 CM0 VREF VCM VDDA VSSA sar_driver size=1
-* the dummy unit rests at VCM through its own switch, sized as the unit group's
+* bottom-plate pair drivers, one a group for both sides
+xdrive8 BP8 BN8 DN8 CM8 VREF VCM VDDA VSSA sar_driver size=256
+xdrive7 BP7 BN7 DN7 CM7 VREF VCM VDDA VSSA sar_driver size=128
+xdrive6 BP6 BN6 DN6 CM6 VREF VCM VDDA VSSA sar_driver size=64
+xdrive5 BP5 BN5 DN5 CM5 VREF VCM VDDA VSSA sar_driver size=32
+xdrive4 BP4 BN4 DN4 CM4 VREF VCM VDDA VSSA sar_driver size=16
+xdrive3 BP3 BN3 DN3 CM3 VREF VCM VDDA VSSA sar_driver size=8
+xdrive2 BP2 BN2 DN2 CM2 VREF VCM VDDA VSSA sar_driver size=4
+xdrive1 BP1 BN1 DN1 CM1 VREF VCM VDDA VSSA sar_driver size=2
+xdrive0 BP0 BN0 DN0 CM0 VREF VCM VDDA VSSA sar_driver size=1
+
+* the dummy units rest at VCM through their own switches, sized as the unit group's
 xdummy_pn BPD VDDA VCM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdummy_pp BPD VSSA VCM VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-
-* bottom-plate drivers, side N
-xdrive_n8 BN8 DNN8 CM8 VREF VCM VDDA VSSA sar_driver size=256
-xdrive_n7 BN7 DNN7 CM7 VREF VCM VDDA VSSA sar_driver size=128
-xdrive_n6 BN6 DNN6 CM6 VREF VCM VDDA VSSA sar_driver size=64
-xdrive_n5 BN5 DNN5 CM5 VREF VCM VDDA VSSA sar_driver size=32
-xdrive_n4 BN4 DNN4 CM4 VREF VCM VDDA VSSA sar_driver size=16
-xdrive_n3 BN3 DNN3 CM3 VREF VCM VDDA VSSA sar_driver size=8
-xdrive_n2 BN2 DNN2 CM2 VREF VCM VDDA VSSA sar_driver size=4
-xdrive_n1 BN1 DNN1 CM1 VREF VCM VDDA VSSA sar_driver size=2
-xdrive_n0 BN0 DNN0 CM0 VREF VCM VDDA VSSA sar_driver size=1
 xdummy_nn BND VDDA VCM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdummy_np BND VSSA VCM VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 
@@ -54,21 +44,19 @@ xw_cmp CMP VSSA cparasitic c=5f
 xw_clk CLK VSSA cparasitic c=5f
 
 * SAR logic through bridges. vlnggen maps vectors most significant bit
-* first, so each list runs from bit 2 (or 39) down to bit 0.
+* first, so each list runs from bit 2 (or 30) down to bit 0.
 abridge_in [CMP RST_N] [d_cmp d_rst_n] sar_bridge_in
 aclock_in [CLK] [d_clk_q] sar_bridge_clk
 alogic [d_cmp d_rst_n d_clk_q] [d_dvalid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5
-+ d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dnn8 d_dnn7 d_dnn6 d_dnn5 d_dnn4
-+ d_dnn3 d_dnn2 d_dnn1 d_dnn0 d_dnp8 d_dnp7 d_dnp6 d_dnp5 d_dnp4 d_dnp3 d_dnp2
-+ d_dnp1 d_dnp0 d_cm8 d_cm7 d_cm6 d_cm5 d_cm4 d_cm3 d_cm2 d_cm1 d_cm0 d_cmp_en
-+ d_sample] sar_ctrl_logic
++ d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3
++ d_dn2 d_dn1 d_dn0 d_cm8 d_cm7 d_cm6 d_cm5 d_cm4 d_cm3 d_cm2 d_cm1 d_cm0
++ d_cmp_en d_sample] sar_ctrl_logic
 abridge_out [d_dvalid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3
-+ d_dout2 d_dout1 d_dout0 d_dnn8 d_dnn7 d_dnn6 d_dnn5 d_dnn4 d_dnn3 d_dnn2 d_dnn1
-+ d_dnn0 d_dnp8 d_dnp7 d_dnp6 d_dnp5 d_dnp4 d_dnp3 d_dnp2 d_dnp1 d_dnp0 d_cm8
-+ d_cm7 d_cm6 d_cm5 d_cm4 d_cm3 d_cm2 d_cm1 d_cm0 d_cmp_en d_sample]
-+ [DVALID DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DNN8 DNN7
-+ DNN6 DNN5 DNN4 DNN3 DNN2 DNN1 DNN0 DNP8 DNP7 DNP6 DNP5 DNP4 DNP3 DNP2 DNP1 DNP0
-+ CM8 CM7 CM6 CM5 CM4 CM3 CM2 CM1 CM0 CMP_EN SAMPLE_REQ] sar_bridge_out
++ d_dout2 d_dout1 d_dout0 d_dn8 d_dn7 d_dn6 d_dn5 d_dn4 d_dn3 d_dn2 d_dn1 d_dn0
++ d_cm8 d_cm7 d_cm6 d_cm5 d_cm4 d_cm3 d_cm2 d_cm1 d_cm0 d_cmp_en d_sample]
++ [DVALID DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DN8 DN7
++ DN6 DN5 DN4 DN3 DN2 DN1 DN0 CM8 CM7 CM6 CM5 CM4 CM3 CM2 CM1 CM0 CMP_EN
++ SAMPLE_REQ] sar_bridge_out
 
 * Bridge timing follows sg13g2_dfrbp_1 at typical into about 20 fF: the clock
 * bridge carries the 0.25 ns clock-to-output delay, the output bridge its edges.

@@ -21,7 +21,7 @@ that covers it in this project, or says plainly what is still open.
      - CMP is high when top P is above top N, and a 1 moves group k of side P to VSSA and of side
        N to VREF (``rtl/sar_ctrl.sv``).
      - adc_dc on transistors, logic_bench with an arithmetic reference, and the planted fault
-       logic_inverted_group, which inverts group 3 and must fail logic_bench.
+       logic_invert_group, which inverts group 3 and must fail logic_bench.
    * - R2
      - A trim step equal to the 1.0 mV limit fails about half of all 30-sample sets.
      - high
@@ -105,3 +105,99 @@ Two more cases were found by reading the plan. Both held and both are fixed in a
      - The run is invalid unless the first and last codes are each within 16 codes of 21 and
        1002. Gain and offset stay reported only.
      - adc_dc; ``tests/test_measure.py`` has a constant-code and a half-gain case.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read as netlists and waveforms, and the revised plan was
+worked through again by reading, arithmetic and single-device runs. The figures in the last
+column come from the runs it names, on the schematic unless it says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The held top plate leaked through the off main switch: 1.16 LSB of droop by the b0
+       decision at fast_hot with VINP = 0.
+     - high
+     - T-switch: two series halves, the midpoint pulled to VCM in hold
+       (``cells/sar_sampler.spice``).
+     - sampler_track, row sampler_droop (at most 0.25 LSB) at every corner, conversions towards
+       0 and 1023. Worst 0.144 LSB at fast_hot (sampler_track, before commit 8463d8f).
+   * - R12
+     - No bench saw R11, since the held plate was read 30 ns after the edge with the plates at
+       VCM, and the end levels leaked in opposite directions.
+     - high
+     - Droop read at the b0 decision time with the bottom plates stepped as in merged
+       switching.
+     - sampler_track droop_lsb, and its tests in ``tests/test_sampler_droop.py``.
+   * - R13
+     - The sampling instant depended on the input (1.6 ns), -62.7 dBc at slow_cold.
+     - high
+     - The low plate is grounded and the gate pull-down started by the same SAMPLE_B edge.
+     - sampler_track, row sampler_distortion (-75 dBc) at every corner: -81.2 dBc at fast_hot,
+       the worst (sampler_track, before commit 8463d8f).
+   * - R14
+     - The whole converter cost 7.5 CPU s a clock cycle at slow_cold, so a whole run passed 120
+       minutes on 2 cores.
+     - high
+     - Pair drivers with one break-before-make chain a group, CM[8:0] and DN[8:0] from the
+       logic, the trim predicted from the comparator's trip points.
+     - adc_dc's cpu figures and doc/failures/adc-dc-simulation-cost.md. The tolerance trial
+       moved a code at fast_hot and was not kept, so adc_dc stays above its share of the
+       budget (pending row adc_dc_cpu_budget).
+   * - R15
+     - At fast_hot every rail-held node kicked a few mV past VDDA broke the 1.32 V terminal
+       row (1.336 V).
+     - medium
+     - sampler_stress measures with the product's sar_clkgen, and three attempts on the
+       redesigned sampler are recorded.
+     - sampler_stress, row sampler_terminal_voltage: 1.339 V at fast_hot, still open
+       (doc/failures/sampler-terminal-margin.md).
+   * - R16
+     - adc_dc kept the first code at which the MSB flipped, while the sampler and array add
+       offset of their own.
+     - medium
+     - Of the two codes around the change, the one whose whole-converter trip point is nearer
+       zero, found with one more short run at half a trim step of input.
+     - adc_dc prints the kept code and the runs that chose it.
+   * - R17
+     - A plain ``make`` ran the logic benches, README figures cited a run of which nothing was
+       kept, and the budget item was not listed.
+     - low
+     - The default goal builds the co-simulated logic only, the README names the run of each
+       figure, and the budget stands in signoff/pending while unmet.
+     - The README commands, and signoff/pending.
+   * - R18
+     - The cascoded gate pull-down carried up to 1.80 V at slow_cold.
+     - high
+     - The low plate is grounded on the same edge, so the gate first falls to the boost
+       voltage, and the pull-down stack ends on the low plate.
+     - sampler_stress at every corner with VIN = 1.0 V at the sampling instant: 1.156 V at
+       slow_cold (sampler_stress, before commit 8463d8f).
+   * - R19
+     - The level gain left out the capacitance that follows the input (g_in about 0.998), so
+       the end levels sat 1.1 LSB off their code centres.
+     - high
+     - cdac_gain samples two DC inputs through the real samplers and prints g_in, and adc_dc
+       places its levels at (alpha/g_in)(c - 511.5) LSB + Vos.
+     - cdac_gain (g_in 0.99815 to 0.99833 over the four corners, before commit 8463d8f) and
+       adc_dc's level errors.
+   * - R20
+     - The budget table did not close: about 23 CPU-minutes a corner for adc_dc against 12.
+     - high
+     - 180 CPU-minutes in all, adc_dc at most 20 a corner.
+     - The CPU-minutes of the whole ``make signoff``, which .ci/run prints. adc_dc's share is
+       still exceeded (pending row adc_dc_cpu_budget).
+   * - R21
+     - The T's top half leaked during cycle 3 (0.14 LSB for 6 um at fast_hot).
+     - medium
+     - The droop row bounds the top half's width (6 um), and the input half (10 um) takes the
+       rest of the on-resistance.
+     - sampler_track droop row at fast_hot.

@@ -1,8 +1,9 @@
 // SAR conversion control for fusain-sar. A 4-bit cycle counter runs the
 // 16-cycle frame: tracking, then ten decisions with merged capacitor
 // switching, then the output load. Each decision is read at a rising edge and
-// sets the next bit group of both arrays, side P to VSSA and side N to VREF
-// for a 1. Reset holds the converter in hold with every bottom plate at VCM.
+// sets the next bit group through its CM and DN pair, which the pair driver
+// turns into side P at VSSA and side N at VREF for a 1. Reset holds the
+// converter in hold with every bottom plate at VCM.
 
 `timescale 1ns/1ps
 
@@ -13,8 +14,7 @@ module sar_ctrl (
     output logic       sample,
     output logic       cmp_en,
     output logic [8:0] cm,
-    output logic [8:0] dn_p,
-    output logic [8:0] dn_n,
+    output logic [8:0] dn,
     output logic [9:0] dout,
     output logic       dvalid
 );
@@ -38,7 +38,6 @@ module sar_ctrl (
     // frame counter
     logic [3:0] cycle;
     logic [3:0] next_cycle;
-    logic [8:0] sar_bits;
     logic       track_rise, track_hold;
 
     assign next_cycle = cycle + 4'd1;
@@ -49,9 +48,7 @@ module sar_ctrl (
             track_hold <= 1'b0;
             cmp_en     <= 1'b0;
             cm         <= '1;
-            dn_p       <= '0;
-            dn_n       <= '0;
-            sar_bits   <= '0;
+            dn         <= '0;
             dout       <= '0;
             dvalid     <= 1'b0;
         end else begin
@@ -62,16 +59,15 @@ module sar_ctrl (
 
             // decision of cycle k sets group 12 - k
             if (next_cycle > FIRST_DECISION && next_cycle <= LOAD_CYCLE) begin
+                // DN holds the decisions of groups 8 down to 0, so it
+                // doubles as the SAR register
                 if (next_cycle == LOAD_CYCLE) begin
-                    dout <= {sar_bits, cmp};
+                    dout <= {dn, cmp};
                     cm   <= '1;
-                    dn_p <= '0;
-                    dn_n <= '0;
+                    dn   <= '0;
                 end else begin
-                    sar_bits[4'd12 - next_cycle] <= cmp;
-                    cm[4'd12 - next_cycle]       <= 1'b0;
-                    dn_p[4'd12 - next_cycle]     <= cmp;
-                    dn_n[4'd12 - next_cycle]     <= !cmp;
+                    cm[4'd12 - next_cycle] <= 1'b0;
+                    dn[4'd12 - next_cycle] <= cmp;
                 end
             end
         end

@@ -4,11 +4,11 @@
 
 module sar_ctrl_cosim (
     input  logic [2:0]  pins_in,
-    output logic [39:0] pins_out
+    output logic [30:0] pins_out
 );
 
     logic       sample, cmp_en, dvalid;
-    logic [8:0] cm, dn_p, dn_n;
+    logic [8:0] cm, dn;
     logic [9:0] dout;
 
     sar_ctrl control (
@@ -18,12 +18,11 @@ module sar_ctrl_cosim (
         .sample (sample),
         .cmp_en (cmp_en),
         .cm     (cm),
-        .dn_p   (dn_p),
-        .dn_n   (dn_n),
+        .dn     (dn),
         .dout   (dout),
         .dvalid (dvalid)
     );
 
-    assign pins_out = {dvalid, dout, dn_n, dn_p, cm, cmp_en, sample};
+    assign pins_out = {dvalid, dout, dn, cm, cmp_en, sample};
 
 endmodule

@@ -73,38 +73,96 @@ def test_decode_refuses_a_middle_level():
 
 
 def test_level_inputs_sit_at_code_centres():
-    inputs = measure.level_inputs(1.0, 0.0, (511, 512))
+    inputs = measure.level_inputs(1.0, 1.0, 0.0, (511, 512))
     assert inputs[0] == pytest.approx(-measure.LSB / 2)
     assert inputs[1] == pytest.approx(measure.LSB / 2)
-    scaled = measure.level_inputs(0.97, 1e-3, (1023,))
-    assert scaled[0] == pytest.approx(0.97 * 511.5 * measure.LSB + 1e-3)
 
 
-def test_level_inputs_refuse_a_wrong_gain():
+def test_level_inputs_scale_by_alpha_over_g_in():
+    # top code at alpha 0.98 and g_in 0.998: 0.98/0.998 x 511.5 LSB is 0.98100 V, plus 1 mV
+    scaled = measure.level_inputs(0.98, 0.998, 1e-3, (1023, 0))
+    assert scaled[0] == pytest.approx(0.98 / 0.998 * 511.5 * 2 / 1024 + 1e-3, rel=1e-12)
+    assert scaled[0] == pytest.approx(0.98200, abs=1e-5)
+    assert scaled[1] == pytest.approx(-0.98 / 0.998 * 511.5 * 2 / 1024 + 1e-3, rel=1e-12)
+    # g_in divides: swapping the two gains moves the top level by about 20 LSB
+    swapped = measure.level_inputs(0.998, 0.98, 1e-3, (1023,))
+    assert (swapped[0] - scaled[0]) / measure.LSB > 15
+
+
+def test_level_inputs_refuse_a_factor_of_two():
+    for alpha, g_in in ((0.49, 0.998), (1.96, 0.998), (0.98, 0.499), (0.98, 1.996)):
+        with pytest.raises(BadRun):
+            measure.level_inputs(alpha, g_in, 0.0)
+
+
+def test_level_inputs_refuse_a_garbled_gain_or_offset():
+    for alpha, g_in, offset in ((-0.98, 0.998, 0.0), (float("nan"), 0.998, 0.0), (0.98, float("nan"), 0.0),
+                                (0.98, None, 0.0), ("0.98", 0.998, 0.0), (0.98, 0.998, float("nan")),
+                                (0.98, 0.998, 0.5)):
+        with pytest.raises(BadRun):
+            measure.level_inputs(alpha, g_in, offset)
+
+
+def test_predict_trim_from_the_trip_points():
+    # 0.75 mV a step, untrimmed trip at -3 mV: the trip point crosses zero at code 20
+    trips = {0: -15e-3, 16: -3e-3, 31: 8.25e-3}
+    code, step = measure.predict_trim(trips)
+    assert step == pytest.approx(0.75e-3)
+    assert code == 20
+    assert measure.predict_trim({0: -9e-3, 16: 3e-3, 31: 14.25e-3})[0] == 12
+
+
+def test_predict_trim_clamps_to_the_range():
+    assert measure.predict_trim({0: 2e-3, 16: 14e-3, 31: 25.25e-3})[0] == 0
+    assert measure.predict_trim({0: -40e-3, 16: -28e-3, 31: -16.75e-3})[0] == 31
+
+
+def test_predict_trim_refuses_a_falling_trip_point():
     with pytest.raises(BadRun):
-        measure.level_inputs(2.0, 0.0)
+        measure.predict_trim({0: 12e-3, 16: 0.0, 31: -11e-3})
     with pytest.raises(BadRun):
-        measure.level_inputs(-0.97, 0.0)
+        measure.predict_trim({0: 0.0, 16: 0.0, 31: 0.0})
 
 
-@pytest.mark.parametrize("change", [1, 7, 16, 30, 31])
-def test_first_change_finds_the_edge(change):
+@pytest.mark.parametrize("change", [1, 7, 16, 17, 30, 31])
+@pytest.mark.parametrize("start", [0, 15, 16, 17, 31])
+def test_step_to_change_finds_the_codes_around_it(change, start):
+    # the decision is true (trip point below zero) below the change
     calls = []
 
     def decide(code):
         calls.append(code)
-        return code >= change
+        return code < change
 
-    assert measure.first_change(decide) == change
-    assert len(calls) <= 6
-
-
-def test_first_change_falling_decision():
-    assert measure.first_change(lambda code: code < 20) == 20
+    assert measure.step_to_change(decide, start) == (change - 1, change)
+    # from below, every code up to the change; from above, every code down to the one below it
+    assert len(calls) == (change - start + 1 if start < change else start - change + 2)
 
 
-def test_first_change_needs_a_change():
+def test_step_to_change_takes_two_runs_from_a_good_prediction():
+    for start in (19, 20):
+        calls = []
+        assert measure.step_to_change(lambda code: calls.append(code) or code < 20, start) == (19, 20)
+        assert len(calls) == 2
+
+
+def test_step_to_change_needs_a_change():
     with pytest.raises(BadRun):
-        measure.first_change(lambda code: True)
+        measure.step_to_change(lambda code: True, 16)
     with pytest.raises(BadRun):
-        measure.first_change(lambda code: False)
+        measure.step_to_change(lambda code: False, 16)
+
+
+def test_kept_code_takes_the_side_of_the_half_step_decision():
+    # 0.8 mV step: the kept code's trip point is 0.2 mV above or below zero
+    assert measure.kept_code(19, 20, True, 0.8e-3) == (20, pytest.approx(0.2e-3))
+    assert measure.kept_code(19, 20, False, 0.8e-3) == (19, pytest.approx(-0.2e-3))
+
+
+def test_kept_code_refuses_codes_that_bracket_nothing():
+    with pytest.raises(BadRun):
+        measure.kept_code(20, 19, True, 0.8e-3)
+    with pytest.raises(BadRun):
+        measure.kept_code(18, 20, True, 0.8e-3)
+    with pytest.raises(BadRun):
+        measure.kept_code(19, 20, True, -0.8e-3)

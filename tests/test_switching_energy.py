@@ -99,23 +99,17 @@ def test_swapped_comparator_sign_fails(tmp_path):
     assert wrong.main(["--bits", "4"]) != 0
 
 
-def test_swapped_top_plate_sign_fails(monkeypatch):
-    # the top plate moves against its bottom plates
-    class WrongSide(energy.Side):
-        def __init__(self, units, bottom, top):
-            super().__init__(units, bottom, top)
-            self.total = -self.total
-
-    monkeypatch.setattr(energy, "Side", WrongSide)
-    mcs, codes = energy.enumerate_energy(energy.mcs_conversion, 6)
+def test_swapped_top_plate_sign_fails(tmp_path):
+    wrong = patched(tmp_path, "energy_top_plate_sign")
+    mcs, codes = wrong.enumerate_energy(wrong.mcs_conversion, 6)
     assert energy.error_pct(mcs, energy.mcs_closed_form(6)) > 20
     assert codes != list(range(64))
 
     # Conventional switching happens to keep its mean energy here, so only the
     # codes show the fault, and the script refuses them.
-    _, codes = energy.enumerate_energy(energy.conventional_conversion, 6)
+    _, codes = wrong.enumerate_energy(wrong.conventional_conversion, 6)
     assert codes != list(range(64))
-    assert energy.main(["--bits", "6"]) != 0
+    assert wrong.main(["--bits", "6"]) != 0
 
 
 def test_error_is_relative_in_percent():

@@ -211,12 +211,14 @@ private:
         expected_.push_back(vin);
     }
 
-    int64_t top_plate(int64_t held, uint32_t dn) const {
+    // For a DN of 1 the pair driver puts side P at VSSA and side N at VREF
+    int64_t top_plate(int64_t held, bool side_p) const {
         int64_t top = held;
         for (int k = 0; k < GROUPS; ++k) {
             if ((dut_->cm >> k) & 1u)
                 continue;
-            int64_t bottom = ((dn >> k) & 1u) ? 0 : VREF;
+            bool low = (((dut_->dn >> k) & 1u) != 0) == side_p;
+            int64_t bottom = low ? 0 : VREF;
             top += (bottom - VCM) * (int64_t(1) << k) / UNITS;
         }
         return top;
@@ -225,8 +227,8 @@ private:
     // A tie resolves to 1, so an input exactly on a code edge falls in the
     // upper code, as the floor in expected_code() puts it.
     void decide() {
-        int64_t top_p = top_plate(held_p_, dut_->dn_p);
-        int64_t top_n = top_plate(held_n_, dut_->dn_n);
+        int64_t top_p = top_plate(held_p_, true);
+        int64_t top_n = top_plate(held_n_, false);
         if (top_p < 0 || top_p > VREF || top_n < 0 || top_n > VREF)
             fail("top plate outside 0 to VREF: P " + std::to_string(double(top_p) / VOLT) + " V, N " +
                  std::to_string(double(top_n) / VOLT) + " V");
@@ -263,10 +265,9 @@ private:
         if (!wrong.empty())
             fail(std::string(when) + ":" + wrong);
 
-        // both sides of a switched group must move in opposite directions
-        uint32_t switched = ~uint32_t(dut_->cm) & ALL_GROUPS;
-        if (((dut_->dn_p ^ dut_->dn_n) & switched) != switched)
-            fail(std::string(when) + ": a switched group has both sides to the same rail");
+        // a group at VCM keeps DN low
+        if (dut_->dn & dut_->cm & ALL_GROUPS)
+            fail(std::string(when) + ": dn=" + std::to_string(dut_->dn) + " high on a group at VCM");
     }
 
     VerilatedContext* context_;

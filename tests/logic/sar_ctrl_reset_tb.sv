@@ -7,11 +7,11 @@ module sar_ctrl_reset_tb;
     localparam real PERIOD = 62.5;
     localparam int RESET_CYCLES = 8;
     localparam int RUN_CYCLES = 4 * 16;
-    localparam int OUTPUT_BITS = 40;
+    localparam int OUTPUT_BITS = 31;
 
     logic       clk, rst_n, cmp;
     logic       sample, cmp_en, dvalid;
-    logic [8:0] cm, dn_p, dn_n;
+    logic [8:0] cm, dn;
     logic [9:0] dout;
 
     sar_ctrl dut (
@@ -21,13 +21,12 @@ module sar_ctrl_reset_tb;
         .sample (sample),
         .cmp_en (cmp_en),
         .cm     (cm),
-        .dn_p   (dn_p),
-        .dn_n   (dn_n),
+        .dn     (dn),
         .dout   (dout),
         .dvalid (dvalid)
     );
 
-    wire [OUTPUT_BITS-1:0] outputs = {dvalid, dout, dn_n, dn_p, cm, cmp_en, sample};
+    wire [OUTPUT_BITS-1:0] outputs = {dvalid, dout, dn, cm, cmp_en, sample};
 
     // every input driven from power-up, reset asserted
     initial begin
