@@ -14,7 +14,7 @@ DRIVER_N = {4: (4.8, 4), 3: (2.4, 2), 2: (1.2, 1), 1: (0.6, 1), 0: (0.3, 1)}
 DRIVER_P = {4: (9.6, 4), 3: (4.8, 2), 2: (2.4, 1), 1: (1.2, 1), 0: (0.6, 1)}
 FIXED_N, FIXED_P = 0.3, 0.6
 # at least the unit's active width and 0.23 um
-UNIT_PITCH = 1.1
+UNIT_PITCH = 1.15
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
           "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),

@@ -14,6 +14,6 @@ A trim unit moves the trip point by its share of the total capacitance on DI_P o
 3. As 2, with the DI trunks dropped into a gap in the middle of the rows, a narrower bar, a 1.1 um unit pitch, the clock trunk moved away from the DI trunks and DI_P and DI_N at opposite edges of the first-stage channel: 18.4 fF and 18.0 fF. This is the layout now drawn, with the figures above.
 
 ## Fix
-The trim units are now 0.16 um long instead of 0.13 um, with the width and the count of each bit unchanged (UNIT_L in layout/sar_comparator.py and the XTP and XTN devices of the schematic). Longer units carry more channel charge, and in this kit they also have a lower threshold, so they stay further into inversion when the second stage decides. On the extracted cell at typical, without mismatch, every step is 0.615 to 0.619 mV and the range runs from -10.50 to +8.65 mV (cmp_offset). Over the 30 samples the worst range margin is 2.16 mV (sample 22), the offset after trim at most 0.369 mV and the largest step 0.829 mV (cmp_offset, typical, extracted). The decision time at slow_hot is at most 2.654 ns (cmp_decide, extracted).
+The trim units are now 0.16 um long instead of 0.13 um, with the width and the count of each bit unchanged (UNIT_L in layout/sar_comparator.py and the XTP and XTN devices of the schematic). Longer units carry more channel charge, and in this kit they also have a lower threshold, so they stay further into inversion when the second stage decides. The longer units broke Act.b (0.21 um) between neighbours at a 1.1 um pitch, so UNIT_PITCH is now 1.15 um. On the extracted cell at typical, without mismatch, every step is 0.614 to 0.618 mV and the range runs from -10.51 to +8.58 mV (cmp_offset). Over the 30 samples the worst range margin is 3.77 mV, the offset after trim at most 0.302 mV and the untrimmed sigma 2.84 mV (cmp_offset, typical, extracted).
 
-Units of 0.17 um gave a 3.47 mV margin but a largest step of 0.926 mV, and units 0.3 um wide and 0.13 um long gave a 0.52 mV margin and a largest step of 0.958 mV (both over the same 30 samples, typical, extracted).
+Units of 0.17 um gave a 3.47 mV margin but a largest step of 0.926 mV, and units 0.3 um wide and 0.13 um long gave a 0.52 mV margin and a largest step of 0.958 mV (both over the same 30 seeds, typical, extracted, at the 1.1 um pitch).

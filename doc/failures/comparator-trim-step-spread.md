@@ -17,5 +17,7 @@ The trials below used a copy of cmp_offset's trip search cut down to codes 15, 1
 
 4. On the drawn cell, the wiring of DI_P and DI_N (about 18 fF each) halved the step to 0.367 mV, and the largest step over the 30 samples fell to 0.517 mV, while the range no longer covered every sample (doc/failures/comparator-layout-trim-range.md). Units 0.17 um long brought the range back (3.47 mV margin) with a largest step of 0.926 mV, and units 0.3 um wide and 0.13 um long gave 0.958 mV (cmp_offset, typical, extracted).
 
-## Fix
-Units 0.16 um long on the drawn cell give a nominal step of 0.62 mV, and over the 30 samples the largest step is 0.829 mV, the worst range margin 2.16 mV and the offset after trim at most 0.369 mV (cmp_offset, typical, extracted). The row is met, though with only 21 uV to spare, because the nominal step sits just where the range still covers the worst sample. The spread of the MSB step (0.091 mV sigma) is the same width draw as before. A thermometer-coded upper segment, so that no code step switches more than seven units a side, remains the way to a wider margin, at the cost of a static decoder of about 70 transistors and a redrawn trim section.
+5. Units 0.16 um long give a nominal step of 0.62 mV on the drawn cell. At a 1.1 um unit pitch the largest step over the 30 samples was 0.829 mV, but that layout broke Act.b, and at the 1.15 um pitch that is drawn now the largest step is 0.944 mV on one sample of 30 (the next is under 0.85 mV), with a 3.77 mV range margin and at most 0.302 mV after trim (cmp_offset, typical, extracted). The extraction's device order changes with the layout, so the seeds draw differently, and the one-sample margin of the earlier layout did not survive.
+
+## Open
+The row trim_step is unmet at 0.944 mV, on one sample of 30, after the attempts above. The spread of the MSB step (about 0.096 mV sigma) comes from the width draw of the minimum-width units, and it shrinks only with the unit's width, while the step itself must stay near 0.6 mV for the range to cover the samples. Bringing the MSB spread under about 0.035 mV, which 30 samples need with 0.2 mV of room, takes a thermometer-coded upper segment, so that no code step switches more than seven units a side. Its static decoder of the upper three bits adds about 70 transistors to the comparator, about 14 % more devices in the whole-converter simulation, and the trim section of the layout is drawn again. That is the next step for this row.
