@@ -28,8 +28,9 @@ that covers it in this project, or says plainly what is still open.
      - 0.75 mV nominal step, at most 0.85 mV, and the kept code is the one of the two around the
        change whose trip point is nearer zero.
      - cmp_offset (trim_range, offset_after_trim and its stretch row) and the row trim_step on its
-       largest step. In the CI run of commit ec1effd (schematic) 12 of 30 samples have a step above
-       0.85 mV, mostly at the MSB transition, so trim_step is still open.
+       largest step. In the CI run of commit 82f79fe (extracted) one of 30 samples has a step of
+       0.944 mV at the MSB transition, so trim_step is still open
+       (doc/failures/comparator-trim-step-spread.md).
    * - R3
      - VCM switches sized for tracking leave 80 LSB missing at the b8 decision at slow_cold.
      - high
@@ -54,15 +55,17 @@ that covers it in this project, or says plainly what is still open.
      - Plates return at the rising edge of cycle 13 and SAMPLE rises half a cycle later. Reset is
        hold with every plate at VCM.
      - sampler_stress at every corner with conversions towards 0 and 1023 and rail-to-rail steps,
-       adc_dc from reset. In the CI run of commit ec1effd (schematic) the largest pair reaches
-       1.336 V at fast_hot, so the row is still open. The ff with wcs crossing is not run yet.
+       adc_dc from reset. In the CI run of commit 82f79fe (schematic) the largest pair reaches
+       1.339 V at fast_hot, so the row is still open. The ff with wcs crossing gives 1.339 V too
+       (doc/crossings.md).
    * - R7
      - The per-run ceilings added to about 265 CPU-minutes.
      - high
      - At most 200 CPU-minutes for a whole run, faults included. adc_dc reports its CPU seconds
        per clock cycle.
-     - adc_dc prints cpu_s_per_cycle: 7.5 s at slow_cold in the CI run of commit ec1effd
-       (schematic), above the 1.6 s at which the bench is re-planned, so R7 is still open.
+     - adc_dc prints cpu_s_per_cycle: 6.28 s at slow_cold in the CI run of commit 82f79fe, and
+       the whole make signoff took 183.6 CPU-minutes against 180, so R7 is still open (pending
+       rows adc_dc_cpu_budget and simulation_budget).
    * - R8
      - cmp_decide could time a latch that never moves and keep a stale measure.
      - medium
@@ -78,7 +81,8 @@ that covers it in this project, or says plainly what is still open.
      - A 1.14 um square cap_cmim breaks MIM.f.
      - medium
      - Every cap_cmim is at least 1.30 um2; the units are 1.6 um squares.
-     - The comparator's and the array's DRC, once drawn (pending).
+     - The drawn comparator holds no cap_cmim, and its DRC is clean (signoff/comparator.toml).
+       The array's DRC comes with its layout (pending row dac_layout).
 
 Second review
 -------------
@@ -129,7 +133,7 @@ column come from the runs it names, on the schematic unless it says extracted.
      - T-switch: two series halves, the midpoint pulled to VCM in hold
        (``cells/sar_sampler.spice``).
      - sampler_track, row sampler_droop (at most 0.25 LSB) at every corner, conversions towards
-       0 and 1023. Worst 0.144 LSB at fast_hot (sampler_track, before commit 8463d8f).
+       0 and 1023. Worst 0.144 LSB at fast_hot (CI run of commit 82f79fe).
    * - R12
      - No bench saw R11, since the held plate was read 30 ns after the edge with the plates at
        VCM, and the end levels leaked in opposite directions.
@@ -142,7 +146,7 @@ column come from the runs it names, on the schematic unless it says extracted.
      - high
      - The low plate is grounded and the gate pull-down started by the same SAMPLE_B edge.
      - sampler_track, row sampler_distortion (-75 dBc) at every corner: -81.2 dBc at fast_hot,
-       the worst (sampler_track, before commit 8463d8f).
+       the worst (CI run of commit 82f79fe).
    * - R14
      - The whole converter cost 7.5 CPU s a clock cycle at slow_cold, so a whole run passed 120
        minutes on 2 cores.
@@ -179,15 +183,15 @@ column come from the runs it names, on the schematic unless it says extracted.
      - high
      - The low plate is grounded on the same edge, so the gate first falls to the boost
        voltage, and the pull-down stack ends on the low plate.
-     - sampler_stress at every corner with VIN = 1.0 V at the sampling instant: 1.156 V at
-       slow_cold (sampler_stress, before commit 8463d8f).
+     - sampler_stress at every corner with VIN = 1.0 V at the sampling instant: 1.155 V at
+       slow_cold (CI run of commit 82f79fe).
    * - R19
      - The level gain left out the capacitance that follows the input (g_in about 0.998), so
        the end levels sat 1.1 LSB off their code centres.
      - high
      - cdac_gain samples two DC inputs through the real samplers and prints g_in, and adc_dc
        places its levels at (alpha/g_in)(c - 511.5) LSB + Vos.
-     - cdac_gain (g_in 0.99815 to 0.99833 over the four corners, before commit 8463d8f) and
+     - cdac_gain (g_in 0.99815 to 0.99833 over the four corners, CI run of commit 82f79fe) and
        adc_dc's level errors.
    * - R20
      - The budget table did not close: about 23 CPU-minutes a corner for adc_dc against 12.

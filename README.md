@@ -15,7 +15,7 @@ d_cosim and Verilator, runs the 16-cycle conversion from a 16 MHz clock.
                      |       ^ bottom plates     +---->| comparator        |--CMP--+
  VINN --[sampler N]--+--[CDAC N: 256..1 + dummy]-+     | + trim array      |       |
           ^                  ^                         +----^--------------+       |
-          | SAMPLE, SAMPLE_B | 9+9 drivers (VREF/VCM/VSSA)  | LATCH                |
+          | SAMPLE, SAMPLE_B | 9 pair drivers (VREF/VCM/VSSA)| LATCH                |
      +----+------------------+------------------------------+-----+         +------v------+
      | sar_clkgen: clock buffer, LATCH = not CLK and CMP_EN, SAMPLE  |<--------| sar_ctrl    |--DOUT[9:0]
      +---------------------------------------------------------------+  DN/CM  | (SV, 16 MHz)|--DVALID
@@ -24,43 +24,84 @@ d_cosim and Verilator, runs the 16-cycle conversion from a 16 MHz clock.
 
 ## Results
 
-Every figure below comes from one `.ci/run` of commit ec1effd in a clean clone (`signoff run signoff/sar.toml`, every block as its schematic, with estimated wire loads). Nothing is drawn or extracted yet, and the error model is not built yet, so no figure comes from either. The worst corner is given where a row runs at every corner.
+Every figure below comes from the `.ci/run` of commit 82f79fe in a clean clone (`make signoff`, that is `signoff run` on `signoff/sar.toml` and `signoff/comparator.toml`). The comparator is extracted from its drawn layout (capacitance only) in every bench that uses it. Every other block is its schematic with estimated wire loads. The error model and the logic flow are not built yet, so no figure comes from either. Where a row runs at every corner the worst corner is given. The tables that signoff wrote in that run are in `doc/results/`.
 
-| Row | Specification | Result | Status |
-|---|---|---|---|
-| Max code error, 16 levels, typical | at most 1 LSB | 0.61 LSB (gain error -0.41 %, reported) | met |
-| Max code error, 16 levels, every corner | at most 2 LSB | 0.74 LSB at fast_hot (0.57 at slow_hot and slow_cold) | met |
-| Analog power at 1 MS/s, typical (VDDA, VREF, VCM) | reported | 7.06 uW | reported |
-| Sampler terminal voltage | at most 1.32 V | 1.336 V at fast_hot (1.222 V at slow_cold) | open |
-| Comparator decision on 0.98 mV, trim codes 0 and 31 | at most 4 ns | 1.906 ns at slow_hot | met |
-| Comparator offset before trim, 30 seeds | reported (sigma) | 2.47 mV sigma, from -6.92 to +5.57 mV | reported |
-| Trim range margin, 30 seeds | at least 0 mV | 4.34 mV, worst sample | met |
-| Offset after trim, 30 seeds | at most 1.0 mV (stretch 0.5 mV) | 0.369 mV, worst sample | met, stretch met |
-| Switching energy against the closed forms | within 0.01 % | 0 % for both (1363.3 and 170.2 C Vref^2) | met |
-| Logic bench, failures and conversions | 0 failures, at least 1000 | 0 failures in 4123 conversions | met |
-| Logic reset test, unknown outputs | 0 | 0 | met |
-| Model SNDR, DNL, INL, model agreement | 56 dB, 0.8 LSB, 1 LSB, 1 LSB | not built | open |
-| Logic flow: routing, slack, power | 0, 0 ns, reported | not built | open |
-| Total power | at most 150 uW | analog only so far (logic flow not built) | open |
+| Row | Specification | Result | View | Status |
+|---|---|---|---|---|
+| Max code error, 16 levels, typical | at most 1 LSB | 0.479 LSB (gain error 0.20 %, reported) | comparator extracted, rest schematic | met |
+| Max code error, 16 levels, every corner | at most 2 LSB | 0.999 LSB at slow_cold (0.762 at fast_hot, 0.696 at slow_hot) | comparator extracted, rest schematic | met |
+| Analog power at 1 MS/s, typical (VDDA, VREF, VCM) | reported | 8.01 uW | comparator extracted, rest schematic | reported |
+| Sampler terminal voltage | at most 1.32 V | 1.339 V at fast_hot (1.155 V at slow_cold) | schematic | open |
+| Comparator decision on 0.98 mV, trim codes 0 and 31 | at most 4 ns | 2.660 ns at slow_cold | extracted | met |
+| Comparator offset before trim, 30 seeds | reported (sigma) | 2.84 mV sigma | extracted | reported |
+| Trim range margin, 30 seeds | at least 0 mV | 3.77 mV, worst sample | extracted | met |
+| Offset after trim, 30 seeds | at most 1.0 mV (stretch 0.5 mV) | 0.302 mV, worst sample | extracted | met, stretch met |
+| Comparator DRC and LVS | 0 errors, match | 0 errors, match (2039 um2) | drawn | met |
+| Switching energy against the closed forms | within 0.01 % | 0 % for both | ideal array | met |
+| Logic bench, failures and conversions | 0 failures, at least 1000 | 0 failures in 4123 conversions | RTL | met |
+| Logic reset test, unknown outputs | 0 | 0 | RTL | met |
+| Model SNDR, DNL, INL, model agreement | 56 dB, 0.8 LSB, 1 LSB, 1 LSB | not built | | open |
+| Logic flow: routing, slack, power | 0, 0 ns, reported | not built | | open |
+| Total power | at most 150 uW | analog only so far (logic flow not built) | | open |
 
 The project's own rows, from the same run:
 
-| Row | Bound | Result | Status |
+| Row | Bound | Result | View | Status |
+|---|---|---|---|---|
+| Top-plate gain alpha of one array | at least 0.97 | 0.9814 at fast_hot, with the comparator and both samplers on the top plates | comparator extracted, rest schematic | met |
+| 256-group step error 29 ns after the edge | at most 0.25 LSB | 0.032 LSB at fast_hot | schematic | met |
+| Sampler settling at the end of tracking | at most 0.25 LSB | 0.0041 LSB at fast_hot | schematic | met |
+| Sampler distortion | at most -75 dBc | -81.2 dBc at fast_hot | schematic | met |
+| Sampler hold droop at the b0 decision | at most 0.25 LSB | 0.144 LSB at fast_hot | schematic | met |
+| Largest trim step, 30 seeds | at most 0.85 mV | 0.944 mV on one sample | extracted | open |
+| LU.b and wide-metal spacing, own script | 0 violations | 0 and 0 | drawn | met |
+
+The whole converter costs 6.28 CPU seconds a simulated clock cycle at slow_cold in that run, and adc_dc 29.1 to 34.1 CPU-minutes a corner, against a share of 20. The whole `make signoff` took 183.6 CPU-minutes (38 minutes on 8 cores), against the budget of 180. The open rows are listed with their reasons in `signoff/pending`, which CI prints. The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`.
+
+The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR at the worst corner with 1.6 um square units (2.10 pF a side) and 55 fF of top-plate parasitic. The extracted comparator and the real samplers put 36 to 40 fF on each top plate (cdac_gain, same run).
+
+## Blocks
+
+| Block | Netlist | Benches | Rows | Latest figure (CI run of 82f79fe) |
+|---|---|---|---|---|
+| sar_sampler | `cells/sar_sampler.spice` | sampler_track, sampler_stress, cdac_gain | sampler_settling, sampler_distortion, sampler_droop, sampler_terminal_voltage | -81.2 dBc and 0.144 LSB droop at fast_hot; 1.339 V terminal pair at fast_hot (open) |
+| sar_cdac | `cells/sar_cdac.spice` (generated by `scripts/gen_cdac.py`) | cdac_gain | top_plate_gain | alpha 0.9814, g_in 0.9982 at fast_hot |
+| sar_driver | `cells/sar_driver.spice` | driver_step | dac_settling | 0.032 LSB at fast_hot |
+| sar_comparator | `cells/sar_comparator.spice`, drawn by `layout/sar_comparator.py` | cmp_decide, cmp_offset, layout_rules | decision_time, offset_before_trim, trim_range, offset_after_trim, trim_step, latchup_ties, wide_metal_space | 2.660 ns at slow_cold, 0.302 mV after trim (extracted) |
+| sar_clkgen | `cells/sar_clkgen.spice` | sampler_stress, adc_dc | (through the sampler and converter rows) | SAMPLE_B against its predriver 1.339 V at fast_hot |
+| sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/sar_ctrl_cosim.sv` | logic_bench, logic_reset | logic_bench, logic_bench_length, logic_reset | 0 failures in 4123 conversions |
+| sar_adc | `cells/sar_adc.spice` | adc_dc | code_error_typical, code_error_corners, analog_power | 0.479 LSB at typical, 0.999 LSB at slow_cold |
+
+## Pins
+
+| Pin | Direction | Level | Function |
 |---|---|---|---|
-| Top-plate gain alpha of one array | at least 0.97 | 0.9780 at slow_cold (comparator and sampler loads as 20 fF and 10 fF stand-ins) | met |
-| 256-group step error 29 ns after the edge | at most 0.25 LSB | 0.025 LSB at fast_hot | met |
-| Sampler settling at the end of tracking | at most 0.25 LSB | 0.0033 LSB at fast_hot | met |
-| Sampler distortion | at most -75 dBc | -62.7 dBc at slow_cold | open |
-| Largest trim step, 30 seeds | at most 0.85 mV | 1.03 mV | open |
+| VINP, VINN | analog in | 0 to 1.0 V, common mode 0.5 V | differential input, full scale plus and minus 1.0 V |
+| VREF | analog in | 1.0 V | reference, from the bench through 10 ohm with 1 nF to VSSA |
+| VCM | analog in | 0.5 V | bottom-plate rest level and the samplers' T midpoint in hold, through 10 ohm with 1 nF |
+| VDDA, VSSA, VDDD, VSSD | supply | 1.08 to 1.32 V | analog and logic supplies, through 1 ohm with 1 nF in the benches |
+| CLK | in | VDDD | 16 MHz, 50 % duty, from a 50 ohm source with 200 ps edges |
+| RST_N | in | VDDD | asynchronous reset, active low, released synchronously |
+| TRIM[4:0] | in | VDDA | comparator trim code, static, offset binary (16 is untrimmed) |
+| DOUT[9:0] | out | VDDD | offset binary code, 0 for -1.0 V and 1023 just below +1.0 V |
+| DVALID | out | VDDD | high for one cycle at the end of every conversion |
 
-The whole converter costs 7.5 CPU seconds a simulated clock cycle at slow_cold in that run, against the 1.6 s that the simulation budget allows. The open rows are listed with their reasons in `signoff/pending`, which CI prints.
+## Conversion frame
 
-The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR at the worst corner with 1.6 um square units (2.10 pF a side) and 55 fF of top-plate parasitic.
+| Cycles | SAMPLE | Bottom plates | Comparator |
+|---|---|---|---|
+| 13 | rises at the falling edge | all back to VCM at the rising edge | idle, DOUT loaded, DVALID high |
+| 14, 15, 0 to 2 | high (tracking, 344 ns) | at VCM | idle |
+| 3 | falls at the rising edge (sampling instant) | at VCM | decides b9 on the held input |
+| 4 to 12 | low | group 2^(12-k) set by the previous bit | decides b8 down to b0 |
+
+For a 1, group k of side P goes to VSSA and group k of side N to VREF, and for a 0 the reverse, so the top plates converge on VCM. The production trim shorts the inputs, steps the code and keeps the code at which the decision changes sign, which in silicon is the code whose ones fraction is nearest one half.
 
 ## Setting up and running
 
 The project needs, on the machine: ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
+Icarus Verilog, KLayout with its Python module (under `$PYTHON_EXE`), Magic and Netgen, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
 sign-off command that judges every row of the specification. signoff ends each run with a verdict
 line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 is a row of `signoff/pending`.
@@ -69,21 +110,23 @@ Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make signoff` | builds the co-simulated logic from source and runs `signoff run` on every configuration in `signoff/` (the main job) |
+| `make signoff` | builds the co-simulated logic and the comparator's layout from source and runs `signoff run` on every configuration in `signoff/` (the main job) |
 | `make test` | installs the Python packages of `requirements.txt` and runs the project's tests |
 
-CI (`.ci/run`) runs both from a clean clone and then prints `signoff/pending`.
+CI (`.ci/run`) runs both from a clean clone, prints the wall time and CPU-minutes of `make signoff`, and then prints `signoff/pending`. A plain `make` builds the co-simulated logic only, `make layout` writes `build/gds/sar_comparator.gds`, and `make crossings` runs the crossings outside CI.
 
 ## Contents
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `sar_adc` |
+| `layout/` | the comparator's klayout.db script and the project's own LU.b and wide-metal rule script |
+| `crossings/` | the configuration of the crossings run (`make crossings`), kept out of CI's loop |
 | `rtl/` | `sar_ctrl.sv`, the SAR logic, and its d_cosim wrapper |
 | `benches/` | ngspice decks and command benches, one per bench of `signoff/sar.toml` |
 | `model/` | the error budget (`python3 -m model.budget`) and the switching-energy enumeration |
 | `signoff/` | the configuration, the locked limits (an exact copy, never edited) and the pending list |
-| `doc/` | the design review table and one note per design failure |
+| `doc/` | the design review table, one note per design failure, the crossings, the result tables of the quoted run and the comparator's picture |
 | `tests/` | the project's tests, the logic benches' sources, and the deliberate test bugs (`tests/faults/`) |
 | `mk/` | make targets of the logic benches |
 | `scripts/` | generators of committed files (the capacitor array) |
