@@ -11,6 +11,7 @@ COSIM := $(BUILD)/rtl/sar_ctrl_cosim.so
 all: cosim
 
 include mk/logic.mk
+include mk/flow.mk
 
 # vlnggen names the library after the first .v file, so the wrapper is linked
 # under that ending and read as SystemVerilog

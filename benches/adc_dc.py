@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """adc_dc: the whole converter on transistors, from reset, at one corner."""
 
+import importlib.util
 import os
 import re
 import resource
@@ -21,6 +22,7 @@ TRIM_CODES = 2**TRIM_BITS
 UNTRIMMED = TRIM_CODES // 2
 TRIP_SPAN = 40e-3
 TRIP_READ = 9e-9
+CONVERSION_RELTOL = 5e-4
 
 # The first rising clock edge is at half a period; RST_N rises half a period
 # after edge RESET_CYCLES, so the synchroniser releases at the second edge
@@ -32,7 +34,7 @@ FIRST_SAMPLE = RELEASED_EDGE + 6 * PERIOD
 FRAME = 16 * PERIOD
 
 # CPU seconds of ngspice by stage, printed at the end
-cpu = {"block": 0.0, "trip": 0.0, "trim": 0.0, "conversions": 0.0}
+cpu = {"block": 0.0, "trip": 0.0, "trim": 0.0, "conversions": 0.0, "model": 0.0}
 
 
 def environment():
@@ -274,7 +276,7 @@ def production_trim(env, folder):
     print(f"trim_step_local_mv = {local_step * 1e3:.4f}")
     print(f"trim_converter_runs = {len(runs)}")
     print(f"vos_comparator_mv = {around[kept] * 1e3:.4f}")
-    return kept, offset
+    return kept, offset, around[kept]
 
 
 def conversions(env, folder, code, inputs):
@@ -284,6 +286,11 @@ def conversions(env, folder, code, inputs):
     stop = loaded[-1] + PERIOD
     probes = ["dvalid"] + [f"dout{bit}" for bit in range(10)]
     deck = converter_deck(env, "adc_dc conversions", code, inputs, stop, probes)
+
+    # The levels sit half an LSB from their thresholds, so the conversions run at
+    # reltol=5e-4, which gave the same 16 codes as 1e-4 at every corner for a sixth
+    # less CPU. The trim runs resolve a few hundred microvolts and keep 1e-4.
+    deck = deck.replace(".control\n", f".options reltol={CONVERSION_RELTOL}\n.control\n", 1)
     lines = []
     for index, when in enumerate(loaded):
         lines.append(f"meas tran valid{index} when v(dvalid)={vdd / 2} rise={index + 1} td={RELEASED_EDGE:.4e}")
@@ -306,6 +313,19 @@ def conversions(env, folder, code, inputs):
     return codes, power, seconds / cycles, cycles
 
 
+def model_codes(env, folder, inputs, alpha, g_in, trip):
+    """The error model on the same levels, from its own block runs at this corner."""
+    # benches/model.py shares its name with the model package, so it is loaded by path
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).resolve().parent / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+
+    parameters = bench.corner_parameters(None, folder, alpha=alpha, g_in=g_in, trip=trip)
+    codes = bench.convert(inputs, parameters, bench.np.random.default_rng(bench.MODEL_SEED))
+    cpu["model"] = sum(bench.cpu.values())
+    return [int(code) for code in codes]
+
+
 def main():
     env = environment()
     folder = Path(env["dir"])
@@ -313,7 +333,7 @@ def main():
     print(f"alpha = {alpha:.5f}")
     print(f"g_in = {g_in:.5f}")
 
-    code, offset = production_trim(env, folder)
+    code, offset, trip = production_trim(env, folder)
     print(f"vos_mv = {offset * 1e3:.4f}")
 
     inputs = measure.level_inputs(alpha, g_in, offset)
@@ -325,6 +345,13 @@ def main():
         print(f"level_{target}_error_lsb = {error:.3f}")
     for name, value in measure.summary(codes).items():
         print(f"{name} = {value:.4f}")
+
+    predicted = model_codes(env, folder, inputs, alpha, g_in, trip)
+    for target, got in zip(measure.LEVEL_CODES, predicted):
+        print(f"model level {target} read {got}")
+    model_error, gap = measure.model_gap(codes, predicted)
+    print(f"model_max_code_error_lsb = {model_error:.4f}")
+    print(f"model_gap_lsb = {gap:.4f}")
     print(f"analog_power_uw = {power * 1e6:.3f}")
     print(f"cpu_s_per_cycle = {per_cycle:.4f}")
     print(f"conversion_cycles = {cycles:.0f}")

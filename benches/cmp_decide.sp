@@ -104,7 +104,7 @@ foreach bound -40e-3 40e-3
 end
 
 * bisection, each trial after one cycle forced the other way
-while count lt 14
+while count lt 12
   let level = (low + high)/2
   let value = common + level/2
   alter vlp dc = $&value

@@ -72,12 +72,16 @@ let high = 0
 let level = 0
 let count = 0
 let steps = 0
+let narrow = 0
 let expected = 0
 let slope = 0
 let value = 0
 let bit = 0
 let decision = 0
 let first_decision = 0
+let trial_index = 0
+let direction = 1
+let stepping = 1
 let change = -1
 let kept = -1
 let ok = 1
@@ -89,10 +93,16 @@ let high_start = 0
 * A 10 ps step limit keeps the timestep noise of the regeneration well under 10 uV.
 
 * production trim: inputs shorted, step the code from 0 until the decision changes
+* The decision is monotonic in the code, so we read codes 0 and 16 and then step from
+* 16 towards the change. That finds the code that stepping from 0 finds, in a third of
+* the trials.
 alter vlp dc = $&common
 alter vln dc = $&common
 let code = 0
-while code le 31
+let trial_index = 0
+let direction = 1
+let stepping = 1
+while stepping eq 1
   let bit = supply*(floor(code/16) - 2*floor(code/32))
   alter vt4 dc = $&bit
   let bit = supply*(floor(code/8) - 2*floor(code/16))
@@ -106,15 +116,36 @@ while code le 31
   tran 10p 3n
   meas tran cmp_end find v(cmp) at=2.9n
   let decision = cmp_end gt half
-  if code eq 0
+  if trial_index eq 0
     let first_decision = decision
+    let code = 16
   else
-    if decision ne first_decision
-      let change = code
-      let code = 31
+    if trial_index eq 1
+      if decision ne first_decision
+        let change = 16
+        let direction = -1
+      end
+    else
+      if decision ne first_decision
+        let change = code
+        if direction gt 0
+          let stepping = 0
+        end
+      else
+        if direction lt 0
+          let stepping = 0
+        end
+      end
+    end
+    let code = code + direction
+    if code lt 1
+      let stepping = 0
+    end
+    if code gt 31
+      let stepping = 0
     end
   end
-  let code = code + 1
+  let trial_index = trial_index + 1
 end
 
 * trip points: code 16, the ends, the MSB transition and the codes around the change
@@ -146,6 +177,7 @@ while job lt 8
     continue
   end
   let steps = 12
+  let narrow = 0
   if code eq 16
     let steps = 14
     let low = -40e-3
@@ -154,17 +186,21 @@ while job lt 8
     if code eq 0
       let low = trips[16] - 40e-3
       let high = trips[16]
+      let steps = 9
     else
       if code eq 31
         let low = trips[16]
         let high = trips[16] + 40e-3
+        let steps = 9
       else
         let slope = (trips[31] - trips[0])/31
         let expected = trips[16] + (code - 16)*slope
         let low = expected - 1e-3
         let high = expected + 1e-3
         let steps = 9
+        let narrow = 1
         if wide[code] eq 1
+          let narrow = 0
           let low = expected - 6e-3
           let high = expected + 6e-3
           let steps = 12
@@ -209,7 +245,7 @@ while job lt 8
     let trips[code] = (low + high)/2
     let done[code] = 1
   else
-    if steps eq 9
+    if narrow eq 1
       echo "trip point of code $&code outside its first bracket, searching wider"
       let wide[code] = 1
       let job = job - 1

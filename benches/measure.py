@@ -73,6 +73,13 @@ def summary(codes, intended=LEVEL_CODES):
     }
 
 
+def model_gap(transistor_codes, model_codes, intended=LEVEL_CODES):
+    """Difference of the two maximum code errors on the same levels, in LSB."""
+    transistors = summary(transistor_codes, intended)["max_code_error_lsb"]
+    model = summary(model_codes, intended)["max_code_error_lsb"]
+    return model, abs(model - transistors)
+
+
 def predict_trim(trips, codes=32):
     """The comparator's own trim code and mean step, from its trip points at
     code 0, the middle code and the last code (a dict by code)."""

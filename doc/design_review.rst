@@ -205,3 +205,53 @@ column come from the runs it names, on the schematic unless it says extracted.
      - The droop row bounds the top half's width (6 um), and the input half (10 um) takes the
        rest of the on-resistance.
      - sampler_track droop row at fast_hot.
+
+Review of the model, the flow and the noise estimate
+----------------------------------------------------
+
+The error model, the logic flow and the comparator's noise bench were read against the budgets
+and run once at every corner before they were entered as rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The logic power estimate of about 40 uW (0.6 uW a flip-flop) left out the clock tree.
+       The routed sar_ctrl draws 54.6 uW at 16 MHz (registers 38 uW, clock tree 11 uW).
+     - low
+     - None needed. With the analog 8.0 uW the total is about 63 uW against 150 uW.
+     - logic_flow's power_uw, with activity from 300 simulated conversions on the routed
+       netlist, and the goal total_power_uw.
+   * - R23
+     - The comparator's first stage integrates, so it has no DC operating point for .noise. With
+       LATCH held at a mid level instead, the tail is weak and the reset PMOS adds its own noise,
+       which read 510 uV at typical.
+     - medium
+     - DI_P and DI_N are held at three quarters of the supply with LATCH high, the two holding
+       currents are sensed by noiseless controlled sources, and the input-referred density is
+       integrated over 1/(2T), the noise bandwidth of the measured integration time T.
+     - cmp_noise and the row comparator_noise (316 uV) at every corner: 211 uV at typical and
+       252 uV at fast_hot, schematic runs with the extracted comparator. The model takes its
+       noise from the same deck.
+   * - R24
+     - The trim range shrinks on slow transistors. Over the model's 30 mismatch samples run at
+       slow_hot and slow_cold, sample 5 trips at +1.20 and +0.86 mV even at code 0.
+     - high
+     - None yet. A sixth trim bit would cover it. A larger step is bounded by the row
+       trim_step.
+     - Open in signoff/pending (trim_range_cold), see doc/failures/model-trim-range-slow-samples.md.
+       The mismatch rows run at typical only, so no row fails.
+   * - R25
+     - With the model, the flow, the noise bench and the second circuit fault added, the whole
+       make signoff would pass 180 CPU-minutes by about 50.
+     - high
+     - adc_dc's conversions run at reltol=5e-4, which gave the same 16 codes as 1e-4 at all
+       four corners. cmp_offset steps the production trim from code 16 (the same kept codes on
+       four samples, a fifth fewer trials). adc_dc's model reuses its alpha, g_in and trip point.
+     - The CPU-minutes of the whole make signoff, which .ci/run prints.

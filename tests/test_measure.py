@@ -166,3 +166,21 @@ def test_kept_code_refuses_codes_that_bracket_nothing():
         measure.kept_code(18, 20, True, 0.8e-3)
     with pytest.raises(BadRun):
         measure.kept_code(19, 20, True, -0.8e-3)
+
+
+def test_model_gap_is_the_difference_of_the_maximum_errors_in_either_order():
+    transistors = list(LEVEL_CODES)
+    transistors[5] += 1
+    model = list(LEVEL_CODES)
+    model[9] -= 3
+    assert measure.model_gap(transistors, model) == (pytest.approx(3), pytest.approx(2))
+    assert measure.model_gap(model, transistors) == (pytest.approx(1), pytest.approx(2))
+
+
+def test_model_gap_of_a_perfect_pair_is_zero():
+    assert measure.model_gap(list(LEVEL_CODES), list(LEVEL_CODES))[1] == 0
+
+
+def test_model_gap_refuses_a_dead_model():
+    with pytest.raises(BadRun):
+        measure.model_gap(list(LEVEL_CODES), [0] * len(LEVEL_CODES))

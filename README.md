@@ -6,32 +6,41 @@ plates of two arrays of 2^9 unit cap_cmim by bootstrapped switches, the bottom p
 and merged capacitor switching moves one bit group a step, so the MSB is decided on the held input
 and the top plates' common mode stays at VCM. A double-tail dynamic comparator with a 5-bit
 capacitive offset trim decides each bit, and SystemVerilog logic, co-simulated in ngspice through
-d_cosim and Verilator, runs the 16-cycle conversion from a 16 MHz clock.
+d_cosim and Verilator, runs the 16-cycle conversion from a 16 MHz clock. The datasheet for
+integration is `doc/datasheet.md`.
 
 ```
-            VREF  VCM                                   TRIM[4:0]
-              |    |                                        |
- VINP --[sampler P]--+--[CDAC P: 256..1 + dummy]-+     +----v--------------+
-                     |       ^ bottom plates     +---->| comparator        |--CMP--+
- VINN --[sampler N]--+--[CDAC N: 256..1 + dummy]-+     | + trim array      |       |
-          ^                  ^                         +----^--------------+       |
-          | SAMPLE, SAMPLE_B | 9 pair drivers (VREF/VCM/VSSA)| LATCH                |
-     +----+------------------+------------------------------+-----+         +------v------+
-     | sar_clkgen: clock buffer, LATCH = not CLK and CMP_EN, SAMPLE  |<--------| sar_ctrl    |--DOUT[9:0]
-     +---------------------------------------------------------------+  DN/CM  | (SV, 16 MHz)|--DVALID
-                                  CLK, RST_N ---------------------------------->+-------------+
+                            bottom plates                     TRIM[4:0]
+ VINP --[sar_sampler]--+--[sar_cdac P]<--+                         |
+                       |                 |                  +------v---------+
+                       +----- TOPP ------|----------------->| sar_comparator |---CMP---+
+                                         |                  |                |         |
+                       +----- TOPN ------|----------------->| + trim array   |         |
+                       |                 |                  +------^---------+         |
+ VINN --[sar_sampler]--+--[sar_cdac N]<--+                         | LATCH             v
+           ^                             |                         |             +------------+
+           |                    +--------+--------+                |             |  sar_ctrl  |--> DOUT[9:0]
+           |      VREF, VCM --->|  9 x sar_driver |<---- CM[8:0], DN[8:0] -------|  (16 MHz)  |--> DVALID
+           |                    +-----------------+                |             +--^---^---^-+
+           | SAMPLE, SAMPLE_B (both samplers)                      |                |   |   |
+     +-----+-------------------------------------------------------+-----+     CLK  |   |   |
+     | sar_clkgen: clock buffer, LATCH, SAMPLE, SAMPLE_B                 |----------+   |   |
+     |                                                                   |<-------------+   |
+     +---------------^---------------------------------------------------+  CMP_EN,         |
+                     |                                                      SAMPLE_REQ      |
+                   CLK_IN                                                           RST_N --+
 ```
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 82f79fe in a clean clone (`make signoff`, that is `signoff run` on `signoff/sar.toml` and `signoff/comparator.toml`). The comparator is extracted from its drawn layout (capacitance only) in every bench that uses it. Every other block is its schematic with estimated wire loads. The error model and the logic flow are not built yet, so no figure comes from either. Where a row runs at every corner the worst corner is given. The tables that signoff wrote in that run are in `doc/results/`.
+Every figure below comes from the `.ci/run` of commit b52a092 in a clean clone (`make signoff`, that is `signoff run` on `signoff/sar.toml` and `signoff/comparator.toml`). The comparator is extracted from its drawn layout (capacitance only) in every bench that uses it, and every other block is its schematic with estimated wire loads. The error model and the logic flow are not yet run in CI, so no figure comes from either. Where a row runs at every corner, the worst corner is given. The tables that signoff wrote are in `doc/results/`, copied from the run of commit 82f79fe, and the run of b52a092 wrote the same tables figure for figure (b52a092 changed documents only).
 
 | Row | Specification | Result | View | Status |
 |---|---|---|---|---|
 | Max code error, 16 levels, typical | at most 1 LSB | 0.479 LSB (gain error 0.20 %, reported) | comparator extracted, rest schematic | met |
 | Max code error, 16 levels, every corner | at most 2 LSB | 0.999 LSB at slow_cold (0.762 at fast_hot, 0.696 at slow_hot) | comparator extracted, rest schematic | met |
 | Analog power at 1 MS/s, typical (VDDA, VREF, VCM) | reported | 8.01 uW | comparator extracted, rest schematic | reported |
-| Sampler terminal voltage | at most 1.32 V | 1.339 V at fast_hot (1.155 V at slow_cold) | schematic | open |
+| Sampler terminal voltage | at most 1.32 V | 1.339 V at fast_hot (1.155 V at slow_cold) | schematic | unmet |
 | Comparator decision on 0.98 mV, trim codes 0 and 31 | at most 4 ns | 2.660 ns at slow_cold | extracted | met |
 | Comparator offset before trim, 30 seeds | reported (sigma) | 2.84 mV sigma | extracted | reported |
 | Trim range margin, 30 seeds | at least 0 mV | 3.77 mV, worst sample | extracted | met |
@@ -40,9 +49,11 @@ Every figure below comes from the `.ci/run` of commit 82f79fe in a clean clone (
 | Switching energy against the closed forms | within 0.01 % | 0 % for both | ideal array | met |
 | Logic bench, failures and conversions | 0 failures, at least 1000 | 0 failures in 4123 conversions | RTL | met |
 | Logic reset test, unknown outputs | 0 | 0 | RTL | met |
-| Model SNDR, DNL, INL, model agreement | 56 dB, 0.8 LSB, 1 LSB, 1 LSB | not built | | open |
-| Logic flow: routing, slack, power | 0, 0 ns, reported | not built | | open |
-| Total power | at most 150 uW | analog only so far (logic flow not built) | | open |
+| Model SNDR at the worst corner | at least 56 dB (stretch 58 dB) | not yet run | model | open |
+| Model \|DNL\| and \|INL\|, 30 seeds | at most 0.8 LSB and 1 LSB | not yet run | model | open |
+| Model against transistors, 16 levels | at most 1 LSB | not yet run | model and transistors | open |
+| Logic flow: routing violations, setup and hold slack, power | 0, at least 0 ns, reported | not yet run | routed | open |
+| Total power at 1 MS/s, 1.2 V, 27 C | at most 150 uW | not yet run (analog 8.01 uW, logic not yet run) | | open |
 
 The project's own rows, from the same run:
 
@@ -53,24 +64,24 @@ The project's own rows, from the same run:
 | Sampler settling at the end of tracking | at most 0.25 LSB | 0.0041 LSB at fast_hot | schematic | met |
 | Sampler distortion | at most -75 dBc | -81.2 dBc at fast_hot | schematic | met |
 | Sampler hold droop at the b0 decision | at most 0.25 LSB | 0.144 LSB at fast_hot | schematic | met |
-| Largest trim step, 30 seeds | at most 0.85 mV | 0.944 mV on one sample | extracted | open |
+| Largest trim step, 30 seeds | at most 0.85 mV | 0.944 mV on one sample | extracted | unmet |
 | LU.b and wide-metal spacing, own script | 0 violations | 0 and 0 | drawn | met |
 
-The whole converter costs 6.28 CPU seconds a simulated clock cycle at slow_cold in that run, and adc_dc 29.1 to 34.1 CPU-minutes a corner, against a share of 20. The whole `make signoff` took 183.6 CPU-minutes (38 minutes on 8 cores), against the budget of 180. The open rows are listed with their reasons in `signoff/pending`, which CI prints. The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`.
+The open and unmet rows are listed with their reasons in `signoff/pending`, which CI prints. In that run the whole converter cost 6.12 CPU seconds a simulated clock cycle at slow_cold, and adc_dc 29.3 to 34.6 CPU-minutes a corner, against a share of 20. The whole `make signoff` took 191.6 CPU-minutes (2231 s on the CI machine), against the budget of 180. The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`.
 
 The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR at the worst corner with 1.6 um square units (2.10 pF a side) and 55 fF of top-plate parasitic. The extracted comparator and the real samplers put 36 to 40 fF on each top plate (cdac_gain, same run).
 
 ## Blocks
 
-| Block | Netlist | Benches | Rows | Latest figure (CI run of 82f79fe) |
+| Block | Netlist | Benches | Rows | Latest figure (CI run of b52a092) |
 |---|---|---|---|---|
-| sar_sampler | `cells/sar_sampler.spice` | sampler_track, sampler_stress, cdac_gain | sampler_settling, sampler_distortion, sampler_droop, sampler_terminal_voltage | -81.2 dBc and 0.144 LSB droop at fast_hot; 1.339 V terminal pair at fast_hot (open) |
-| sar_cdac | `cells/sar_cdac.spice` (generated by `scripts/gen_cdac.py`) | cdac_gain | top_plate_gain | alpha 0.9814, g_in 0.9982 at fast_hot |
-| sar_driver | `cells/sar_driver.spice` | driver_step | dac_settling | 0.032 LSB at fast_hot |
-| sar_comparator | `cells/sar_comparator.spice`, drawn by `layout/sar_comparator.py` | cmp_decide, cmp_offset, layout_rules | decision_time, offset_before_trim, trim_range, offset_after_trim, trim_step, latchup_ties, wide_metal_space | 2.660 ns at slow_cold, 0.302 mV after trim (extracted) |
-| sar_clkgen | `cells/sar_clkgen.spice` | sampler_stress, adc_dc | (through the sampler and converter rows) | SAMPLE_B against its predriver 1.339 V at fast_hot |
-| sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/sar_ctrl_cosim.sv` | logic_bench, logic_reset | logic_bench, logic_bench_length, logic_reset | 0 failures in 4123 conversions |
-| sar_adc | `cells/sar_adc.spice` | adc_dc | code_error_typical, code_error_corners, analog_power | 0.479 LSB at typical, 0.999 LSB at slow_cold |
+| sar_sampler | `cells/sar_sampler.spice` | sampler_track, sampler_stress, cdac_gain | sampler_settling, sampler_distortion, sampler_droop, sampler_terminal_voltage | -81.2 dBc and 0.144 LSB droop at fast_hot (schematic), and an unmet 1.339 V terminal pair at fast_hot |
+| sar_cdac | `cells/sar_cdac.spice` (generated by `scripts/gen_cdac.py`) | cdac_gain, driver_step | top_plate_gain | alpha 0.9814, g_in 0.9982 at fast_hot (comparator extracted, rest schematic) |
+| sar_driver | `cells/sar_driver.spice` | driver_step | dac_settling | 0.032 LSB at fast_hot (schematic) |
+| sar_comparator | `cells/sar_comparator.spice`, drawn by `layout/sar_comparator.py` | cmp_decide, cmp_offset, layout_rules | decision_time, offset_before_trim, trim_range, offset_after_trim, trim_step, latchup_ties, wide_metal_space | 2.660 ns at slow_cold, 0.302 mV after trim, 0.944 mV largest step, unmet (extracted) |
+| sar_clkgen | `cells/sar_clkgen.spice` | sampler_stress, adc_dc | (through the sampler and converter rows) | SAMPLE_B against its predriver 1.339 V at fast_hot (schematic) |
+| sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/sar_ctrl_cosim.sv` | logic_bench, logic_reset, logic_flow | logic_bench, logic_bench_length, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_power | 0 failures in 4123 conversions (RTL), flow not yet run |
+| sar_adc | `cells/sar_adc.spice` | adc_dc, model | code_error_typical, code_error_corners, analog_power, model_agreement, model_sndr, model_dnl, model_inl | 0.479 LSB at typical, 0.999 LSB at slow_cold (comparator extracted, rest schematic), model not yet run |
 
 ## Pins
 
@@ -80,10 +91,10 @@ The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR 
 | VREF | analog in | 1.0 V | reference, from the bench through 10 ohm with 1 nF to VSSA |
 | VCM | analog in | 0.5 V | bottom-plate rest level and the samplers' T midpoint in hold, through 10 ohm with 1 nF |
 | VDDA, VSSA, VDDD, VSSD | supply | 1.08 to 1.32 V | analog and logic supplies, through 1 ohm with 1 nF in the benches |
-| CLK | in | VDDD | 16 MHz, 50 % duty, from a 50 ohm source with 200 ps edges |
+| CLK_IN | in | VDDA | 16 MHz, 50 % duty, from a 50 ohm source with 200 ps edges, buffered by sar_clkgen |
 | RST_N | in | VDDD | asynchronous reset, active low, released synchronously |
-| TRIM[4:0] | in | VDDA | comparator trim code, static, offset binary (16 is untrimmed) |
-| DOUT[9:0] | out | VDDD | offset binary code, 0 for -1.0 V and 1023 just below +1.0 V |
+| TRIM4 to TRIM0 | in | VDDA | comparator trim code, static, offset binary (16 is untrimmed) |
+| DOUT9 to DOUT0 | out | VDDD | offset binary code, 0 for -1.0 V and 1023 just below +1.0 V |
 | DVALID | out | VDDD | high for one cycle at the end of every conversion |
 
 ## Conversion frame
@@ -95,7 +106,7 @@ The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR 
 | 3 | falls at the rising edge (sampling instant) | at VCM | decides b9 on the held input |
 | 4 to 12 | low | group 2^(12-k) set by the previous bit | decides b8 down to b0 |
 
-For a 1, group k of side P goes to VSSA and group k of side N to VREF, and for a 0 the reverse, so the top plates converge on VCM. The production trim shorts the inputs, steps the code and keeps the code at which the decision changes sign, which in silicon is the code whose ones fraction is nearest one half.
+For a 1, group k of side P goes to VSSA and group k of side N to VREF, and for a 0 the reverse, so the top plates converge on VCM. The production trim shorts the inputs, steps the code from 0 and keeps the code at which the decision changes sign, which in silicon is the code whose ones fraction is nearest one half (`doc/datasheet.md`, Offset trim).
 
 ## Setting up and running
 
@@ -126,7 +137,7 @@ CI (`.ci/run`) runs both from a clean clone, prints the wall time and CPU-minute
 | `benches/` | ngspice decks and command benches, one per bench of `signoff/sar.toml` |
 | `model/` | the error budget (`python3 -m model.budget`) and the switching-energy enumeration |
 | `signoff/` | the configuration, the locked limits (an exact copy, never edited) and the pending list |
-| `doc/` | the design review table, one note per design failure, the crossings, the result tables of the quoted run and the comparator's picture |
+| `doc/` | the datasheet and its plots, the design review table, one note per design failure, the crossings, the result tables of the quoted run and the comparator's picture |
 | `tests/` | the project's tests, the logic benches' sources, and the deliberate test bugs (`tests/faults/`) |
 | `mk/` | make targets of the logic benches |
-| `scripts/` | generators of committed files (the capacitor array) |
+| `scripts/` | generators of committed files (the capacitor array, and the datasheet's plots from a signoff output tree) |
