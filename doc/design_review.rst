@@ -254,4 +254,15 @@ and run once at every corner before they were entered as rows.
      - adc_dc's conversions run at reltol=5e-4, which gave the same 16 codes as 1e-4 at all
        four corners. cmp_offset steps the production trim from code 16 (the same kept codes on
        four samples, a fifth fewer trials). adc_dc's model reuses its alpha, g_in and trip point.
-     - The CPU-minutes of the whole make signoff, which .ci/run prints.
+     - The CPU-minutes of the whole make signoff, which .ci/run prints: 178.2 in the CI run
+       of commit b7df79e. adc_dc still passes its own share (pending row adc_dc_cpu_budget).
+   * - R26
+     - At slow_cold the transistors read most levels one code below their intended code (an
+       offset of -1 LSB), but level 512 on its own code and level 21 two codes below, so their
+       maximum code error is 0.999 LSB. The model reads all 16 levels on its end-point line
+       there, so model_agreement is 0.999 against 1 LSB (runs of commit f6e2533 outside CI).
+     - medium
+     - None yet. The model has no term for it. A comparator memory from the previous decision,
+       or a trim kept on the wrong side at slow_cold, would each give such a step at mid-scale,
+       and neither has been checked.
+     - adc_dc's model_gap_lsb at every corner.

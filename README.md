@@ -33,55 +33,57 @@ integration is `doc/datasheet.md`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit b52a092 in a clean clone (`make signoff`, that is `signoff run` on `signoff/sar.toml` and `signoff/comparator.toml`). The comparator is extracted from its drawn layout (capacitance only) in every bench that uses it, and every other block is its schematic with estimated wire loads. The error model and the logic flow are not yet run in CI, so no figure comes from either. Where a row runs at every corner, the worst corner is given. The tables that signoff wrote are in `doc/results/`, copied from the run of commit 82f79fe, and the run of b52a092 wrote the same tables figure for figure (b52a092 changed documents only).
+Every figure below comes from the `.ci/run` of commit b7df79e in a clean clone (`make signoff`, that is `signoff run` on `signoff/sar.toml` and `signoff/comparator.toml`). The comparator is extracted from its drawn layout (capacitance only) in every bench that uses it, and every other block is its schematic with estimated wire loads. Model figures come from the Python model with its parameters taken from block runs at the same corner. Where a row runs at every corner, the worst corner is given. The tables that signoff wrote in that run are in `doc/results/`, and `doc/datasheet.md` has every figure with its range over the corners.
 
 | Row | Specification | Result | View | Status |
 |---|---|---|---|---|
 | Max code error, 16 levels, typical | at most 1 LSB | 0.479 LSB (gain error 0.20 %, reported) | comparator extracted, rest schematic | met |
 | Max code error, 16 levels, every corner | at most 2 LSB | 0.999 LSB at slow_cold (0.762 at fast_hot, 0.696 at slow_hot) | comparator extracted, rest schematic | met |
-| Analog power at 1 MS/s, typical (VDDA, VREF, VCM) | reported | 8.01 uW | comparator extracted, rest schematic | reported |
+| Model SNDR, coherent near-Nyquist -0.5 dBFS, 4096 points | at least 56 dB (stretch 58 dB) | 60.80 dB at slow_hot | model | met, stretch met |
+| Model \|DNL\| and \|INL\|, 30 seeds | at most 0.8 LSB and 1 LSB | 0.227 LSB and 0.340 LSB, worst sample | model | met |
+| Model against transistors, 16 levels | at most 1 LSB | 0.999 LSB at slow_cold (0.521 at typical) | model and transistors | met |
+| Analog power at 1 MS/s, typical (VDDA, VREF, VCM) | reported | 7.98 uW | comparator extracted, rest schematic | reported |
+| Routed logic power at 16 MHz | reported | 54.6 uW, with activity from 300 simulated conversions | routed | reported |
+| Total power at 1 MS/s, 1.2 V, 27 C | at most 150 uW | 62.6 uW | comparator extracted, rest schematic, logic routed | met |
 | Sampler terminal voltage | at most 1.32 V | 1.339 V at fast_hot (1.155 V at slow_cold) | schematic | unmet |
-| Comparator decision on 0.98 mV, trim codes 0 and 31 | at most 4 ns | 2.660 ns at slow_cold | extracted | met |
+| Comparator decision on 0.98 mV, trim codes 0 and 31 | at most 4 ns | 2.662 ns at slow_cold | extracted | met |
 | Comparator offset before trim, 30 seeds | reported (sigma) | 2.84 mV sigma | extracted | reported |
-| Trim range margin, 30 seeds | at least 0 mV | 3.77 mV, worst sample | extracted | met |
+| Trim range margin, 30 seeds | at least 0 mV | 3.76 mV, worst sample | extracted | met |
 | Offset after trim, 30 seeds | at most 1.0 mV (stretch 0.5 mV) | 0.302 mV, worst sample | extracted | met, stretch met |
 | Comparator DRC and LVS | 0 errors, match | 0 errors, match (2039 um2) | drawn | met |
 | Switching energy against the closed forms | within 0.01 % | 0 % for both | ideal array | met |
 | Logic bench, failures and conversions | 0 failures, at least 1000 | 0 failures in 4123 conversions | RTL | met |
 | Logic reset test, unknown outputs | 0 | 0 | RTL | met |
-| Model SNDR at the worst corner | at least 56 dB (stretch 58 dB) | not yet run | model | open |
-| Model \|DNL\| and \|INL\|, 30 seeds | at most 0.8 LSB and 1 LSB | not yet run | model | open |
-| Model against transistors, 16 levels | at most 1 LSB | not yet run | model and transistors | open |
-| Logic flow: routing violations, setup and hold slack, power | 0, at least 0 ns, reported | not yet run | routed | open |
-| Total power at 1 MS/s, 1.2 V, 27 C | at most 150 uW | not yet run (analog 8.01 uW, logic not yet run) | | open |
+| Logic flow: routing violations, setup and hold slack | 0, at least 0 ns | 0, 0.949 ns at slow, 0.127 ns at fast | routed | met |
 
 The project's own rows, from the same run:
 
 | Row | Bound | Result | View | Status |
 |---|---|---|---|---|
+| Comparator noise, estimate from .noise | at most 316 uV rms | 252 uV at fast_hot (211 uV at typical) | comparator extracted | met |
 | Top-plate gain alpha of one array | at least 0.97 | 0.9814 at fast_hot, with the comparator and both samplers on the top plates | comparator extracted, rest schematic | met |
 | 256-group step error 29 ns after the edge | at most 0.25 LSB | 0.032 LSB at fast_hot | schematic | met |
 | Sampler settling at the end of tracking | at most 0.25 LSB | 0.0041 LSB at fast_hot | schematic | met |
 | Sampler distortion | at most -75 dBc | -81.2 dBc at fast_hot | schematic | met |
 | Sampler hold droop at the b0 decision | at most 0.25 LSB | 0.144 LSB at fast_hot | schematic | met |
-| Largest trim step, 30 seeds | at most 0.85 mV | 0.944 mV on one sample | extracted | unmet |
+| Largest trim step, 30 seeds | at most 0.85 mV | 0.942 mV on one sample | extracted | unmet |
 | LU.b and wide-metal spacing, own script | 0 violations | 0 and 0 | drawn | met |
 
-The open and unmet rows are listed with their reasons in `signoff/pending`, which CI prints. In that run the whole converter cost 6.12 CPU seconds a simulated clock cycle at slow_cold, and adc_dc 29.3 to 34.6 CPU-minutes a corner, against a share of 20. The whole `make signoff` took 191.6 CPU-minutes (2231 s on the CI machine), against the budget of 180. The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`.
+The open and unmet rows are listed with their reasons in `signoff/pending`, which CI prints. In that run the whole `make signoff` took 178.2 CPU-minutes and 1829 s wall on 8 cores, against the budget of 180 CPU-minutes, and adc_dc took 23.8 to 27.4 CPU-minutes a corner (4.16 to 4.56 CPU s a simulated clock cycle), against its share of 20. The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`.
 
 The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR at the worst corner with 1.6 um square units (2.10 pF a side) and 55 fF of top-plate parasitic. The extracted comparator and the real samplers put 36 to 40 fF on each top plate (cdac_gain, same run).
 
 ## Blocks
 
-| Block | Netlist | Benches | Rows | Latest figure (CI run of b52a092) |
+| Block | Netlist | Benches | Rows | Latest figure (CI run of b7df79e) |
 |---|---|---|---|---|
-| sar_sampler | `cells/sar_sampler.spice` | sampler_track, sampler_stress, cdac_gain | sampler_settling, sampler_distortion, sampler_droop, sampler_terminal_voltage | -81.2 dBc and 0.144 LSB droop at fast_hot (schematic), and an unmet 1.339 V terminal pair at fast_hot |
-| sar_cdac | `cells/sar_cdac.spice` (generated by `scripts/gen_cdac.py`) | cdac_gain, driver_step | top_plate_gain | alpha 0.9814, g_in 0.9982 at fast_hot (comparator extracted, rest schematic) |
-| sar_driver | `cells/sar_driver.spice` | driver_step | dac_settling | 0.032 LSB at fast_hot (schematic) |
-| sar_comparator | `cells/sar_comparator.spice`, drawn by `layout/sar_comparator.py` | cmp_decide, cmp_offset, layout_rules | decision_time, offset_before_trim, trim_range, offset_after_trim, trim_step, latchup_ties, wide_metal_space | 2.660 ns at slow_cold, 0.302 mV after trim, 0.944 mV largest step, unmet (extracted) |
+| sar_sampler | `cells/sar_sampler.spice` | sampler_track, sampler_stress, cdac_gain, model | sampler_settling, sampler_distortion, sampler_droop, sampler_terminal_voltage | -81.2 dBc and 0.144 LSB droop at fast_hot (schematic), and an unmet 1.339 V terminal pair at fast_hot |
+| sar_cdac | `cells/sar_cdac.spice` (generated by `scripts/gen_cdac.py`) | cdac_gain, driver_step, model | top_plate_gain | alpha 0.9814, g_in 0.9982 at fast_hot (comparator extracted, rest schematic) |
+| sar_driver | `cells/sar_driver.spice` | driver_step, model | dac_settling | 0.032 LSB at fast_hot (schematic) |
+| sar_comparator | `cells/sar_comparator.spice`, drawn by `layout/sar_comparator.py` | cmp_decide, cmp_offset, cmp_noise, layout_rules | decision_time, offset_before_trim, trim_range, offset_after_trim, trim_step, comparator_noise, latchup_ties, wide_metal_space | 2.662 ns at slow_cold, 0.302 mV after trim, 252 uV noise estimate, 0.942 mV largest step, unmet (extracted) |
 | sar_clkgen | `cells/sar_clkgen.spice` | sampler_stress, adc_dc | (through the sampler and converter rows) | SAMPLE_B against its predriver 1.339 V at fast_hot (schematic) |
-| sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/sar_ctrl_cosim.sv` | logic_bench, logic_reset, logic_flow | logic_bench, logic_bench_length, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_power | 0 failures in 4123 conversions (RTL), flow not yet run |
-| sar_adc | `cells/sar_adc.spice` | adc_dc, model | code_error_typical, code_error_corners, analog_power, model_agreement, model_sndr, model_dnl, model_inl | 0.479 LSB at typical, 0.999 LSB at slow_cold (comparator extracted, rest schematic), model not yet run |
+| sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/sar_ctrl_cosim.sv`, `flow/` | logic_bench, logic_reset, logic_flow | logic_bench, logic_bench_length, logic_reset, logic_routed, logic_setup_slack, logic_hold_slack, logic_power | 0 failures in 4123 conversions (RTL); 0 violations, 0.949 ns setup, 0.127 ns hold, 54.6 uW (routed) |
+| sar_adc | `cells/sar_adc.spice`, `model/adc_model.py` | adc_dc, model | code_error_typical, code_error_corners, analog_power, model_agreement, model_sndr, model_dnl, model_inl | 0.479 LSB at typical, 0.999 LSB at slow_cold (comparator extracted, rest schematic); model 60.80 dB, 0.227 LSB DNL, 0.340 LSB INL |
 
 ## Pins
 
@@ -112,7 +114,8 @@ For a 1, group k of side P goes to VSSA and group k of side N to VREF, and for a
 
 The project needs, on the machine: ngspice 45 with XSPICE and its `vlnggen` script, Verilator,
 Icarus Verilog, KLayout with its Python module (under `$PYTHON_EXE`), Magic and Netgen, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with pip, and `signoff`, the
+SG13G2 kit under `$PDK_ROOT`, the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD, Yosys and
+OpenSTA, GNU time, Python 3 with pip, and `signoff`, the
 sign-off command that judges every row of the specification. signoff ends each run with a verdict
 line, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure
 is a row of `signoff/pending`.
@@ -124,7 +127,7 @@ Two commands do all of the set-up on a fresh machine:
 | `make signoff` | builds the co-simulated logic and the comparator's layout from source and runs `signoff run` on every configuration in `signoff/` (the main job) |
 | `make test` | installs the Python packages of `requirements.txt` and runs the project's tests |
 
-CI (`.ci/run`) runs both from a clean clone, prints the wall time and CPU-minutes of `make signoff`, and then prints `signoff/pending`. A plain `make` builds the co-simulated logic only, `make layout` writes `build/gds/sar_comparator.gds`, and `make crossings` runs the crossings outside CI.
+CI (`.ci/run`) runs both from a clean clone, prints the wall time and CPU-minutes of `make signoff`, and then prints `signoff/pending`. A plain `make` builds the co-simulated logic only, `make layout` writes `build/gds/sar_comparator.gds`, `make flow` takes sar_ctrl through the OpenROAD flow into `build/flow`, and `make crossings` runs the crossings outside CI.
 
 ## Contents
 
@@ -134,10 +137,11 @@ CI (`.ci/run`) runs both from a clean clone, prints the wall time and CPU-minute
 | `layout/` | the comparator's klayout.db script and the project's own LU.b and wide-metal rule script |
 | `crossings/` | the configuration of the crossings run (`make crossings`), kept out of CI's loop |
 | `rtl/` | `sar_ctrl.sv`, the SAR logic, and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow script of sar_ctrl, its config.mk and constraint.sdc, and its OpenSTA timing and power scripts |
 | `benches/` | ngspice decks and command benches, one per bench of `signoff/sar.toml` |
-| `model/` | the error budget (`python3 -m model.budget`) and the switching-energy enumeration |
+| `model/` | the error model (`adc_model.py`), the error budget (`python3 -m model.budget`) and the switching-energy enumeration |
 | `signoff/` | the configuration, the locked limits (an exact copy, never edited) and the pending list |
 | `doc/` | the datasheet and its plots, the design review table, one note per design failure, the crossings, the result tables of the quoted run and the comparator's picture |
 | `tests/` | the project's tests, the logic benches' sources, and the deliberate test bugs (`tests/faults/`) |
-| `mk/` | make targets of the logic benches |
+| `mk/` | make targets of the logic benches and the flow |
 | `scripts/` | generators of committed files (the capacitor array, and the datasheet's plots from a signoff output tree) |

@@ -65,9 +65,8 @@ feedback amplifier or a self-biased bias, so there is nothing to stabilize or st
 
 The comparator and its trim array are drawn by `layout/sar_comparator.py` with the kit's PCells.
 The input pair is common-centroid with dummies, and the first stage and the trim array are
-mirrored about the cell's centre line. Note that the picture shows the layout of commit 716f956.
-The trim units have since been drawn 0.16 um long at a 1.15 um pitch (commits 795862a and
-82f79fe), and every figure below comes from that later layout.
+mirrored about the cell's centre line. The picture is drawn from the GDS of commit 82f79fe by
+`python3 scripts/plots.py --plots layout`, which is the layout that every figure below comes from.
 
 ## Pins
 
@@ -148,16 +147,49 @@ step. If the MSB is 1 there, the upper code's trip point is within half a step o
 kept, otherwise the lower code is kept. Starting from the prediction instead of code 0 saves
 simulation time and finds the same change, since the offset moves monotonically with the code.
 
-For example, at typical in the CI run of commit b52a092 the prediction was code 15. Code 15 gave
+For example, at typical in the CI run of commit b7df79e the prediction was code 15. Code 15 gave
 an MSB of 1 and code 16 an MSB of 0, and code 16 with 0.3075 mV at the input (half its 0.615 mV
 step) gave 1, so code 16 was kept with a remaining offset of 0.15 mV. At slow_cold the change lay
 between codes 19 and 20, and code 19 was kept.
 
+## Error model
+
+Records too long for transistors (a 4096-point spectrum, linearity over every code) come from a
+Python model, `model/adc_model.py`, which follows the conversion step by step. The input is held
+through the sampler's transfer (a cubic read from a block run) with kT/C noise of the top plates
+and 10 ps rms of clock jitter, then each of the ten decisions compares the top-plate difference,
+less the droop accumulated so far and the settling residue of the group switched last, with the
+comparator's trip point plus a fresh sample of its noise. A 1 moves group k of side P down by
+VCM and group k of side N up by VREF - VCM, each scaled by that group's weight.
+
+The bench `benches/model.py` takes every parameter from block runs at the same corner, with the
+comparator extracted and the rest schematic:
+
+| Parameter | Block run |
+|---|---|
+| Weight of each group of both arrays, alpha and the top-plate capacitance | operating point and .ac of both arrays with the comparator and samplers on the top plates |
+| Sampler transfer and hold droop | seven DC levels from -0.95 to +0.95 V through both samplers onto one capacitor a side (as in sampler_track), read at the b9 and the b0 decision |
+| Settling residue of each group | one conversion towards code 1023 through the pair drivers and both arrays, read 29 ns after each control edge |
+| Trip point at the kept trim code | the comparator and clock generator alone, production trim by bisection on the code |
+| Comparator noise | `benches/cmp_noise.sp`, an estimate from .noise (below) |
+
+A mismatch sample redoes only what mismatch moves, the array weights and the trip point, and
+reports static DNL and INL from a ramp of 256 steps an LSB with the noise terms off. adc_dc runs
+the same model on its own 16 levels, with its own alpha, g_in and trip point, and reports the
+difference of the two maximum code errors.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+comparator noise is an estimate. The first stage integrates and has no DC operating point, so
+cmp_noise holds DI_P and DI_N at three quarters of the supply with LATCH high, reads the input-
+referred density from .noise, and integrates it over 1/(2T), the noise bandwidth of an
+integration of length T. T is measured in the same deck from the LATCH edge to DI_P at half the
+supply (0.50 ns at typical).
+
 ## Performance
 
-Every figure in the tables of this section comes from the CI run of commit b52a092 in a clean
-clone (`make signoff`), unless its row says "not yet run". The View column says what was
-simulated:
+Every figure in the tables of this section comes from the CI run of commit b7df79e in a clean
+clone (`make signoff`, 1829 s wall and 178.2 CPU-minutes on 8 cores). The View column says what
+was simulated:
 
 | View | Meaning |
 |---|---|
@@ -182,47 +214,57 @@ limit is the specification's. Where the worst figure fails its limit, the row sa
 | Max code error, 16 DC levels after trim, every corner | Sch + Ext | 0.479 LSB | 0.479 LSB | 0.999 LSB | at most 2 LSB | slow_cold | met |
 | Gain error | Sch + Ext | 0.204 % | 0.204 % | 0.306 % | reported | fast_hot | |
 | Offset | Sch + Ext | -1.0 LSB | 0.0 LSB | 0.5 LSB | reported | slow_cold | |
-| SNDR, coherent near-Nyquist -0.5 dBFS sine, 4096 points, worst corner | Model | not yet run | | | at least 56 dB (stretch 58 dB) | | not yet run |
-| \|DNL\| over the 30 mismatch samples | Model | not yet run | | | at most 0.8 LSB | | not yet run |
-| \|INL\| over the 30 mismatch samples | Model | not yet run | | | at most 1 LSB | | not yet run |
-| Model against transistors, difference of max code error on the 16 levels | Model, Sch + Ext | not yet run | | | at most 1 LSB | | not yet run |
+| SNDR, coherent near-Nyquist -0.5 dBFS sine (490 kHz), 4096 points | Model | 60.80 dB | 60.82 dB | 61.30 dB | at least 56 dB (stretch 58 dB) | slow_hot | met, stretch met |
+| \|DNL\| over the 30 mismatch samples | Model | 0.024 LSB | 0.088 LSB | 0.227 LSB | at most 0.8 LSB | sample 12 | met |
+| \|INL\| over the 30 mismatch samples | Model | 0.076 LSB | 0.146 LSB | 0.340 LSB | at most 1 LSB | sample 12 | met |
+| Model against transistors, difference of max code error on the 16 levels | Model, Sch + Ext | 0.304 LSB | 0.521 LSB | 0.999 LSB | at most 1 LSB | slow_cold | met |
 
 The 16 levels sit at the centres of codes 21, 106, 149, 255, 256, 362, 426, 511, 512, 597, 682,
 767, 768, 853, 938 and 1002 of the converter's own transfer, one conversion each at 1 MS/s after
 the trim. Gain error and offset are taken from the end-point line through the first and last
 levels. The error budget (`python3 -m model.budget`, a model figure, run outside CI on commit
-b52a092) gives 59.1 dB SNDR at the worst corner with 55 fF on each top plate. The model's spectrum
-at its worst corner (`doc/model_spectrum.png`) and its DNL and INL over the mismatch set
-(`doc/model_linearity.png`) are made by `scripts/plots.py` from the run that gives the model
-figures, and are not yet run.
+b52a092) gives 59.1 dB SNDR at the worst corner with 55 fF on each top plate, and the model
+built from the block runs gives 60.8 dB. Its SNDR is set mostly by quantization and the
+comparator's noise estimate. At slow_cold the model gap of 0.999 LSB sits just inside its limit,
+because the transistors read level 512 one code above and level 21 one code below the other
+levels, which no term of the model gives (see doc/design_review.rst, R26).
+
+![Model spectrum at the worst corner](model_spectrum.png)
+
+![Model DNL and INL over the mismatch set](model_linearity.png)
+
+Both plots are made by `python3 scripts/plots.py TREE --run "CI run of commit b7df79e"` from
+that run's output tree.
 
 ### Power
 
 | Parameter | View | Min | Typ | Max | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|
-| Analog power from VDDA, VREF and VCM at 1 MS/s | Sch + Ext | 6.46 uW | 8.01 uW | 10.80 uW | reported at typical | fast_hot | |
-| Routed logic power, OpenSTA at 16 MHz | Routed | not yet run | | | reported | | not yet run |
-| Total power at 1 MS/s, 1.2 V and 27 C (analog plus logic) | Sch + Ext, Routed | | not yet run | | at most 150 uW | | not yet run |
+| Analog power from VDDA, VREF and VCM at 1 MS/s | Sch + Ext | 6.44 uW | 7.98 uW | 10.76 uW | reported at typical | fast_hot | |
+| Routed logic power, OpenSTA at 16 MHz, typical Liberty | Routed | | 54.6 uW | | reported | | |
+| Total power at 1 MS/s, 1.2 V and 27 C (analog plus logic) | Sch + Ext, Routed | | 62.6 uW | | at most 150 uW | | met |
 
 Only the typical analog power is a row. The other corners are the figures that adc_dc prints in
-the same run (6.65 uW at slow_hot, 6.46 uW at slow_cold).
+the same run (6.63 uW at slow_hot, 6.44 uW at slow_cold). The logic's power is OpenSTA's on the
+routed netlist with its extracted parasitics, with the activity of 300 conversions of a -0.5 dBFS
+sine simulated on that netlist in Icarus (registers 38 uW, clock tree 11 uW, other cells 6 uW).
 
 ### Comparator and trim
 
 | Parameter | View | Min | Typ | Max | Limit | Worst at | Status |
 |---|---|---|---|---|---|---|---|
-| Decision time on 0.98 mV overdrive, trim codes 0 and 31 | Ext | 1.264 ns | 1.673 ns | 2.660 ns | at most 4 ns | slow_cold, code 0, negative overdrive | met |
+| Decision time on 0.98 mV overdrive, trim codes 0 and 31 | Ext | 1.264 ns | 1.674 ns | 2.662 ns | at most 4 ns | slow_cold, code 0, negative overdrive | met |
 | Offset before trim, sigma of 30 samples | Ext | | 2.84 mV | | reported | typical | |
 | Offset before trim, per sample | Ext | -5.50 mV | | +5.40 mV | reported | typical | |
-| Trim range margin (zero to the nearer end of the range) | Ext | 3.77 mV | 7.53 mV | 9.51 mV | at least 0 mV | sample 25 | met |
+| Trim range margin (zero to the nearer end of the range) | Ext | 3.76 mV | 7.53 mV | 9.52 mV | at least 0 mV | sample 25 | met |
 | Offset after trim, magnitude | Ext | 0.007 mV | 0.151 mV | 0.302 mV | at most 1.0 mV (stretch 0.5 mV) | sample 20 | met, stretch met |
-| Largest trim step at the MSB transition and around the kept code | Ext | 0.605 mV | 0.634 mV | 0.944 mV | at most 0.85 mV (own) | sample 24 | unmet |
-| Input-referred noise, estimate from .noise | Ext | not yet run | | | budget 316 uV rms | | not yet run |
+| Largest trim step at the MSB transition and around the kept code | Ext | 0.605 mV | 0.637 mV | 0.942 mV | at most 0.85 mV (own) | sample 24 | unmet |
+| Input-referred noise, estimate from .noise over 1/(2T) | Ext | 169 uV | 211 uV | 252 uV | at most 316 uV rms (own, the error budget's) | fast_hot | met |
 
 For the trim rows, Min and Max are over the 30 samples. The decision time is the same in the
 comparator's own configuration (`signoff/comparator.toml`), on the same extracted netlist. The
 plot below is made from the run's cmp_offset logs by
-`python3 scripts/plots.py TREE --plots offset --run "CI run of commit b52a092"`, where TREE is
+`python3 scripts/plots.py TREE --plots offset --run "CI run of commit b7df79e"`, where TREE is
 that run's `build/signoff/sar`.
 
 ![Comparator offset before and after trim](cmp_offset_trim.png)
@@ -246,9 +288,15 @@ that run's `build/signoff/sar`.
 | Self-checking bench, failures | RTL | | 0 | | at most 0 | | met |
 | Self-checking bench, conversions checked | RTL | | 4123 | | at least 1000 | | met |
 | Outputs unknown after reset (Icarus) | RTL | | 0 | | at most 0 | | met |
-| Routing violations after the stock OpenROAD flow | Routed | not yet run | | | at most 0 | | not yet run |
-| Worst setup slack at slow and fast, 5 % derate, 16 MHz | Routed | not yet run | | | at least 0 ns | | not yet run |
-| Worst hold slack at slow and fast, 5 % derate | Routed | not yet run | | | at least 0 ns | | not yet run |
+| Routing violations after the stock OpenROAD flow | Routed | | 0 | | at most 0 | | met |
+| Worst setup slack at slow and fast, 5 % derate, 16 MHz | Routed | | 0.949 ns | | at least 0 ns | slow | met |
+| Worst hold slack at slow and fast, 5 % derate | Routed | | 0.127 ns | | at least 0 ns | fast | met |
+
+The flow (`flow/run_flow.sh`, with `flow/config.mk` and `flow/constraint.sdc`) places 203 cells of
+sg13g2_stdcell on a 117.8 um square die. The constraints give the comparator 25 ns of its half
+cycle before CMP reaches the logic, and every DAC control must reach its pin within 2 ns of the
+edge that launched it, so the array keeps its 29 ns to settle. Timing is read again in OpenSTA,
+one Liberty corner a session, on the routed netlist with the flow's extracted parasitics.
 
 ### Layout and switching energy
 
@@ -269,7 +317,8 @@ schematic). The full table is in `doc/crossings.md`. Two results matter for inte
 sampler terminal voltage reaches 1.345 V at ff, 1.32 V and -40 C, and 1.339 V at ff with wcs
 passives. The trim range at ss, 1.08 V and -40 C with bcs passives shrinks to -6.6 to +5.4 mV,
 against -10.5 to +8.6 mV at typical, so a part with more than about 5.5 mV of offset that is
-trimmed cold at 1.08 V may fall outside the range. No mismatch run at slow_cold bounds this yet.
+trimmed cold at 1.08 V may fall outside the range. The model bench's own 30 comparator draws,
+run outside CI at slow_hot and slow_cold, give one such part (+1.20 and +0.86 mV at code 0).
 
 ## Open items
 
@@ -279,12 +328,9 @@ one stands.
 | Row or item | Figure | Reason |
 |---|---|---|
 | sampler_terminal_voltage | 1.339 V at fast_hot against 1.32 V (Sch), and 1.345 V at the ff, 1.32 V, -40 C crossing | The largest span is SAMPLE_B against its predriver node sb1 on sar_clkgen's xn_sb2. The sampler's own largest is 1.337 V. Three attempts are recorded in `doc/failures/sampler-terminal-margin.md`. |
-| trim_step | 0.944 mV on one of 30 samples against 0.85 mV (Ext) | The MSB transition switches all 31 units, and the width draw of the minimum units spreads that step. Five attempts and the analysis are in `doc/failures/comparator-trim-step-spread.md`. The offset after trim still meets its row. |
-| model_sndr, model_dnl, model_inl, model_agreement | not yet run | the model of errors and noise |
-| logic_routed, logic_setup_slack, logic_hold_slack, logic_power | not yet run | the OpenROAD flow of sar_ctrl |
-| total_power_uw | not yet run | needs the routed logic's power |
-| comparator noise | not yet run | the .noise estimate that the model takes |
-| trim range at slow_cold | -6.6 to +5.4 mV at the ss_bcs crossing | no mismatch run at slow_cold yet |
+| trim_step | 0.942 mV on one of 30 samples against 0.85 mV (Ext) | The MSB transition switches all 31 units, and the width draw of the minimum units spreads that step. Five attempts and the analysis are in `doc/failures/comparator-trim-step-spread.md`. The offset after trim still meets its row. |
+| trim range at slow corners | -6.6 to +5.4 mV at the ss_bcs crossing, and one of the model bench's 30 comparator draws untrimmable at slow_hot and slow_cold (+1.20 and +0.86 mV at code 0) | The range shrinks on slow transistors. The mismatch rows run at typical only, so no row fails. A sixth trim bit is the fix, not yet drawn (`doc/failures/model-trim-range-slow-samples.md`). |
+| adc_dc CPU share | 23.8 to 27.4 CPU-minutes a corner against a share of 20 | The whole sign-off stays within its 180 CPU-minutes (178.2). Six attempts are in `doc/failures/adc-dc-simulation-cost.md`. |
 | DAC array layout | not drawn | the whole array is drawn later |
 
 ## Area
@@ -293,13 +339,13 @@ Only the comparator is drawn. Every other figure is an estimate, made as the tab
 
 | Block | Area | How it was found |
 |---|---|---|
-| sar_comparator with trim array | 2039 um2 | drawn layout, signoff's area figure in the CI run of commit b52a092 |
+| sar_comparator with trim array | 2039 um2 | drawn layout, signoff's area figure in the CI run of commit b7df79e |
 | sar_cdac, both sides | about 8600 um2 | 513 units a side at the 2.8 um plate pitch of the wire-load plan in `scripts/gen_cdac.py` (16 rows of 32 units under 96 um TopMetal1 straps), about 96 by 45 um a side |
 | sar_sampler, both | about 2400 um2 | each cap_cmim and isolbox at its drawn size plus 0.6 um of spacing (600 um2 a side), and the MOS at the comparator's density |
 | sar_driver, nine groups | about 3000 um2 | MOS at the comparator's density |
 | sar_clkgen | about 400 um2 | MOS at the comparator's density |
-| sar_ctrl | about 4400 um2 | 2635 um2 of cells after synthesis with yosys onto sg13g2_stdcell (typical Liberty), at 60 % utilization |
-| Total | about 21000 um2 (0.021 mm2) | before top-level routing and supply decoupling |
+| sar_ctrl | about 13900 um2 | the routed block's die, 117.8 um square, from the stock flow in the CI run of commit b7df79e (203 cells at 55 % utilization, with a 22 um margin for the supply ring) |
+| Total | about 30500 um2 (0.031 mm2) | before top-level routing and supply decoupling, with the logic at its own die size |
 
 The comparator's density is its drawn area divided by the sum of W x (L + 0.5 um) over its
 schematic's MOS devices (86.9 um2), a factor of 23.4. It includes the guard rings, the dummies

@@ -26,7 +26,12 @@ The tolerance was compared on one snapshot of the cells (schematic, comparator i
 
 A corner's CPU-minutes hold every run of adc_dc: the trip searches (1.0 to 1.3 minutes), the trim runs (1.8 to 2.8 minutes for three) and the conversion run of 264 cycles. cdac_gain adds about half a minute with the real comparator and samplers on the top plates. At typical and slow_cold the 1e-3 runs stopped after converting, because their error scan took the heading "Truncation error correction:" of ngspice's option listing for an error. Their codes were read from the logs, and their cost per cycle is the run's total less its other stages. The figures were taken with seven to eight simulations sharing the machine's 8 cores, so an idle machine gives somewhat less.
 
-## Open
-adc_dc costs 26 to 33 CPU-minutes a corner at reltol=1e-4 on that snapshot, against its share of 20. With the extracted comparator and the samplers on the real array (signoff sim, each corner alone), typical took 32.5 CPU-minutes (6.25 s a cycle, four trim runs), slow_hot 28.4 (5.41 s, four), fast_hot 30.9 (6.08 s, three) and slow_cold 36.5 (5.99 s, ten). At slow_cold the trim took ten runs, because the whole converter trips about 1.6 mV below the comparator alone there and the comparator's trim step is only 0.23 mV, so the prediction was seven codes off. Each extra trim run costs about 0.8 CPU-minute.
+## Tried next
+The model, the flow, the noise bench and a second circuit fault added about 40 CPU-minutes, so the conversion run was measured again on the conversion decks of the CI run of commit b52a092 (same trim codes and levels), with ngspice started by hand on one core each.
 
-The conversion run steps at no more than 1 ns (`tran 1n`), so the quiet parts of each frame cost as much as the edges, and the trim runs spend 4 CPU s a cycle mostly in reset and tracking. The next cuts are a larger maximum step in both, and a tolerance between 1e-4 and 1e-3 for the conversion run. Either needs the same code-by-code comparison at every corner, with the levels at their real gain, since the fast_hot level that moved at 1e-3 sat close to a code edge with g_in = 1. A prediction that also carries the samplers' and the array's own offset, taken from a block run, would bring the trim back to two or three runs at slow_cold.
+4. A maximum step of 5 ns (`tran 1n stop 0 5n`). It simulated 95 ns of the frame a CPU second against 97 ns at 1 ns, so the step limit is not what costs. The edges of the clock, the bridges and the latch set the step.
+5. Solver and method, on the first microsecond at typical: SPARSE 1.3 (which ngspice picks for this deck) took 90 CPU s, KLU 401 s, trapezoidal integration 78 s, and trtol=20 gave the same timepoints as 7. A profile shows 52 % of the time in the PSP model's evaluation and 13 % in its mathematics library, so only fewer timepoints help.
+6. reltol=5e-4 for the conversion run alone. All four corners converted the same 16 codes as at 1e-4 and the same maximum code error (0.479, 0.696, 0.999 and 0.761 LSB). The run took 1263 to 1485 CPU s against 1450 to 1613 s, with four to seven simulations sharing the cores. This is kept. reltol=1e-3 was about a tenth faster again and was not kept, for the reason above.
+
+## Open
+In the CI run of commit b7df79e (8 cores, clean clone) adc_dc cost 25.4 (typical), 25.8 (slow_hot), 27.4 (slow_cold, seven trim runs) and 23.8 (fast_hot) CPU-minutes a corner, its model's block runs included, against its share of 20. The conversion run took 1096 to 1201 CPU s, 4.16 to 4.56 s a cycle. The whole `make signoff` took 178.2 CPU-minutes and 1829 s wall, inside the budget of 180, because cmp_offset and cmp_decide were cut as well. adc_dc stays over its own share. What would cut it further: a trim prediction that carries the samplers' and the array's own offset (slow_cold still needs seven trim runs of about 0.8 CPU-minute each), and a step limit that is coarse while tracking and fine near the edges.
