@@ -288,8 +288,8 @@ def conversions(env, folder, code, inputs):
     deck = converter_deck(env, "adc_dc conversions", code, inputs, stop, probes)
 
     # The levels sit half an LSB from their thresholds, so the conversions run at
-    # reltol=5e-4, which gave the same 16 codes as 1e-4 at every corner for a sixth
-    # less CPU. The trim runs resolve a few hundred microvolts and keep 1e-4.
+    # reltol=5e-4, which gave the same 16 codes as 1e-4 at every corner for about a
+    # quarter less CPU. The trim runs resolve a few hundred microvolts and keep 1e-4.
     deck = deck.replace(".control\n", f".options reltol={CONVERSION_RELTOL}\n.control\n", 1)
     lines = []
     for index, when in enumerate(loaded):
