@@ -277,7 +277,8 @@ and run once at every corner before they were entered as rows.
        takes more charge on fast transistors than on slow ones, so the step at fast_hot is 1.34
        times that at slow_cold (doc/failures/comparator-trim-corner-strength.md). The code held
        from 27 C is measured outside CI by ``make held`` (doc/held_code.md), and the datasheet
-       says the code must be found again at the operating temperature.
+       says the code must be found again whenever the temperature or the supply has moved since
+       the last trim.
      - cmp_offset's trim_range and offset_after_trim at every corner, in the CI run of commit
        cd10805. ``make held`` gives 1.279 mV at slow_hot for the held code (run outside CI on the
        same cells).

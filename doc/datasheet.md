@@ -102,7 +102,7 @@ The pins are the ports of the subcircuit `sar_adc` in `cells/sar_adc.spice`, in 
 | DOUT9 to DOUT0 | out | VDDD | offset binary code, 0 for -1.0 V and 1023 just below +1.0 V |
 | DVALID | out | VDDD | high for one cycle at the end of every conversion |
 | VDDA, VSSA | supply | 1.08 to 1.32 V | analog supply |
-| VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply |
+| VDDD, VSSD | supply | 1.08 to 1.32 V | logic supply. VDDD is at the level of VDDA, since the logic drives sar_driver and sar_clkgen on VDDA without level shifting. A VDDD below VDDA leaves their input PMOS partly on and raises the idle and power-down current several-fold |
 
 ## Conversion frame
 
@@ -166,7 +166,7 @@ The figures below are simulated under these conditions, which the testbenches se
 
 | Item | Condition |
 |---|---|
-| VDDA, VDDD | 1.08 to 1.32 V, each through 1 ohm with 1 nF to its ground |
+| VDDA, VDDD | 1.08 to 1.32 V, VDDD at the level of VDDA (see Pins), each through 1 ohm with 1 nF to its ground |
 | Temperature | -40 to 85 C |
 | VREF | 1.0 V through 10 ohm, with 1 nF to VSSA |
 | VCM | 0.5 V through 10 ohm, with 1 nF to VSSA |
@@ -208,12 +208,16 @@ In silicon, the code to keep is the one whose MSB ones fraction, over many conve
 inputs shorted, is nearest one half. The code is then held static on TRIM4 to TRIM0. The offset
 left after trim is at most half a step.
 
-The code must be found again at the operating temperature, for example at every power-up, and
-not only once in production. A code kept at 1.2 V and 27 C and then held at 85 C on slow
-transistors leaves up to 1.279 mV of offset, against the specification's 1.0 mV after trim (3 of
-the 30 samples exceed it). Held at slow_cold and fast_hot it leaves up to 0.640 and 0.819 mV.
-These figures are from `make held` on the extracted comparator of commit 1a5807b, whose cell and
-layout are those of the runs below, and `doc/held_code.md` has the method.
+The code must be found again whenever the temperature or the supply has moved since the last
+trim: at power-up, and again after such a change, not only once in production. A code kept at
+1.2 V and 27 C and then held at 85 C on slow transistors leaves up to 1.279 mV of offset, against
+the specification's 1.0 mV after trim (3 of cmp_offset's 30 samples exceed it). Held at slow_cold
+and fast_hot it leaves up to 0.640 and 0.819 mV on those 30 samples. These figures are from
+`make held` on the extracted comparator of commit 1a5807b, whose cell and layout are those of the
+runs below, and `doc/held_code.md` has the method. On another set of 30 mismatch draws, run by
+hand outside `make held` with the same procedure on the extracted comparator, a held code also
+exceeded the 1.0 mV at slow_cold and at fast_hot, so a code held away from 27 C can fail at every
+corner.
 
 The range and the step at each corner are given below for the extracted comparator, from the
 CI run of commit 734676a. The range without mismatch is the trip point at codes 0 and 31 from

@@ -14,4 +14,4 @@ All figures are from the extracted comparator, 30 samples a corner, run on commi
 | slow_cold (ss, 1.08 V, -40 C) | 0.640 mV | 0 | 0.281 mV |
 | fast_hot (ff, 1.32 V, 85 C) | 0.819 mV | 0 | 0.344 mV |
 
-A code found at 27 C does not hold the specification's 1.0 mV at 85 C on slow transistors, so the code must be found again at the operating temperature, for example at every power-up. The three runs took 18.7 CPU-minutes together, with the corner's own search included.
+On cmp_offset's 30 samples a code found at 27 C fails the specification's 1.0 mV at 85 C on slow transistors only. On another set of 30 mismatch draws, run by hand outside `make held` with the same procedure on the extracted comparator, a held code also exceeded it at slow_cold and at fast_hot, so a code held away from 27 C can fail at every corner. The code must therefore be found again whenever the temperature or the supply has moved since the last trim: at power-up, and again after such a change. The three runs of `make held` took 18.7 CPU-minutes together, with the corner's own search included.
