@@ -76,7 +76,7 @@ The project's own rows, from the same run:
 | First conversion after power-down, level at code 511 (wake_code_difference) | at most 0 codes | 0 at every corner | comparator and array extracted, rest schematic | met |
 | CLK once stopped, and first CLK pulse after PD falls (clock_stopped_level, clock_restart_pulse) | at most 0.06 V, at least 25 ns | 0.0009 V at slow_hot, 30.12 ns at slow_cold | schematic | met |
 
-The open and unmet rows are listed with their reasons in `signoff/pending`, which CI prints. In that run the whole `make signoff` took 183.5 CPU-minutes and 2021 s wall on 8 cores, 3.5 over the budget of 180 CPU-minutes, and adc_dc took 29.0, 27.4, 29.4 and 29.2 CPU-minutes at typical, slow_hot, slow_cold and fast_hot (3.47 to 3.75 CPU s a simulated clock cycle of the conversion run, 292 cycles with the power-down sequence), against its share of 22. The budget is listed as unmet in `signoff/pending`: on the machine that CI now runs on, the unchanged conversion deck of commit cd10805 costs 1013 CPU s against 720 to 766 s in that commit's own CI run (`doc/failures/adc-dc-simulation-cost.md`). The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`. A trim code found at 1.2 V and 27 C and held at the other corners is measured outside CI by `make held` (`doc/held_code.md`). It leaves up to 1.279 mV at slow_hot on cmp_offset's 30 samples, and on another set of mismatch draws a held code also failed the specification's 1.0 mV at slow_cold and fast_hot, so the code must be found again whenever the temperature or the supply has moved since the last trim: at power-up, and again after such a change.
+The open and unmet rows are listed with their reasons in `signoff/pending`, which CI prints. In that run the whole `make signoff` took 183.5 CPU-minutes and 2021 s wall on 8 cores, 3.5 over the budget of 180 CPU-minutes, and adc_dc took 29.0, 27.4, 29.4 and 29.2 CPU-minutes at typical, slow_hot, slow_cold and fast_hot (3.47 to 3.75 CPU s a simulated clock cycle of the conversion run, 292 cycles with the power-down sequence), against its share of 22. The budget is listed as unmet in `signoff/pending`: on the machine that CI now runs on, the unchanged conversion deck of commit cd10805 costs 1013 CPU s against 720 to 766 s in that commit's own CI run (`doc/failures/adc-dc-simulation-cost.md`). The crossings of the specification's ranges (ff at 1.08 V and 85 C, ff at 1.32 V and -40 C, ss with bcs passives, ff with wcs passives) are run outside CI by `make crossings`, and their figures are in `doc/crossings.md`. A trim code found at 1.2 V and 27 C and held at the other corners is measured outside CI by `make held` (`doc/held_code.md`). It leaves up to 1.279 mV at slow_hot on cmp_offset's 30 samples, and on another set of 30 mismatch draws, run by hand on the extracted comparator, a held code also failed the specification's 1.0 mV at slow_cold and fast_hot, so the code must be found again whenever the temperature or the supply has moved since the last trim: at power-up, and again after such a change.
 
 The error budget (`python3 -m model.budget`, a model figure) gives 59.1 dB SNDR at the worst corner with 1.6 um square units (2.10 pF a side) and 55 fF of top-plate parasitic. The extracted comparator and array, the real samplers and the trunk estimate put 57.6 to 59.5 fF on each top plate when both sides step against each other (cdac_gain, same run).
 
